@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+SEQUENCER := build/sequencer
+
+.DELETE_ON_ERROR:
+.PHONY: all sequencer netlists test clean
+
+all: sequencer netlists
+
+# SEQUENCER NETLIST
+sequencer: $(SEQUENCER)/sequencer.spice
+
+$(SEQUENCER):
+	mkdir -p $@
+
+$(SEQUENCER)/sequencer.v: rtl/sequencer.sv flow/sequencer_synth.tcl | $(SEQUENCER)
+	TMPDIR=/tmp OUT=$(SEQUENCER) yosys -q -l $(SEQUENCER)/yosys.log -c flow/sequencer_synth.tcl
+
+$(SEQUENCER)/sequencer.cdl: $(SEQUENCER)/sequencer.v flow/sequencer_cdl.tcl
+	OUT=$(SEQUENCER) openroad -exit -no_init -no_splash -threads 1 \
+	  -log $(SEQUENCER)/openroad.log flow/sequencer_cdl.tcl > /dev/null
+
+$(SEQUENCER)/sequencer.spice: $(SEQUENCER)/sequencer.cdl flow/cdl_to_spice.py
+	python3 flow/cdl_to_spice.py $< $@ --cell sequencer \
+	  --masters $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
+	  --ports vdd vss chop enable bias_en rst ready --supply VDD=vdd --supply VSS=vss \
+	  --source rtl/sequencer.sv --command "make sequencer"
+
+# GENERATED NETLISTS
+netlists: spice/cin_array.sp
+
+spice/cin_array.sp: spice/gen_cin_array.py
+	python3 spice/gen_cin_array.py $@
+
+# TESTS
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* Gain at 1 kHz, chopped transient of the channel
+.include $ROOT/spice/chopota.sp
+.include $ROOT/spice/channel.sp
+
+* no kit flip-flops here, so the looser tolerances of ngspice serve and run three times faster
+.options reltol=1e-3 trtol=7
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+vben benr 0 pwl(0 0 1u 0 1.005u {vdd})
+rben benr ben 100
+cben ben 0 20f
+vrst rstr 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
+rrst rstr rst 100
+crst rst 0 20f
+vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
+rchop chopr chop 100
+cchop chop 0 20f
+
+* ELECTRODES
+* 100 uVpp differential; 10 kOhm and 8.2 nF each side, DC path on the electrode side only
+vsp sp 0 sin(0 25u 1k 0)
+vsn sn 0 sin(0 -25u 1k 0)
+rep sp ep 10k
+cep ep inp 8.2n
+ren sn en 10k
+cen en inn 8.2n
+rdp inp 0 1e15
+rdn inn 0 1e15
+
+* LOAD
+cl outp outn 2p
+
+xch vdd 0 inp inn outp outn chop ben rst channel
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(chop)
+tran 1n 1.22m 0 200n
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+let chop = v(chop)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata gain.txt chop vin vout
+.endc
+.end

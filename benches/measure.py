@@ -1,0 +1,283 @@
+import math
+import os
+
+import numpy as np
+
+MIN_ROWS = 8
+
+
+def _array(name, values):
+    if np.iscomplexobj(values):
+        raise ValueError(f"{name} is complex, a real series is needed")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be a one-dimensional series")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _series(t, *named):
+    time = _array("time", t)
+    if len(time) < 2:
+        raise ValueError("a series needs at least two samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    arrays = []
+    for name, values in named:
+        array = _array(name, values)
+        if len(array) != len(time):
+            raise ValueError(f"{name} has {len(array)} samples against {len(time)} time points")
+        arrays.append(array)
+    return (time, *arrays)
+
+
+def _edges(t, edges, least=2):
+    times = _array("edges", edges)
+    if len(times) < least:
+        raise ValueError(f"need at least {least} chop edges, got {len(times)}")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("chop edges must increase strictly")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError(
+            f"chop edges span {times[0]:.6g} to {times[-1]:.6g} s, outside the record "
+            f"{t[0]:.6g} to {t[-1]:.6g} s")
+    return times
+
+
+# DATA FILES
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector is written as two columns under the same name (real, then
+    imaginary) and comes back as a complex array.
+    """
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle]
+    rows = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not rows:
+        raise ValueError(f"{path}: empty file")
+
+    header_line, names = rows[0]
+    for name in names:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise ValueError(f"{path}: first line holds numbers, not column names")
+
+    # column positions, a repeated neighbour being the imaginary part
+    positions = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in positions:
+            raise ValueError(f"{path}: column {name} appears twice")
+        if index + 1 < len(names) and names[index + 1] == name:
+            positions[name] = (index, index + 1)
+            index += 2
+        else:
+            positions[name] = (index,)
+            index += 1
+
+    for name in columns:
+        if name not in positions:
+            raise ValueError(f"{path}: no column {name} (columns: {' '.join(positions)})")
+
+    data = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise ValueError(
+                f"{path}, line {number}: {len(fields)} fields where the header names {len(names)}")
+        try:
+            data.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: not a row of numbers") from None
+    if len(data) < MIN_ROWS:
+        raise ValueError(f"{path}: {len(data)} rows of data, at least {MIN_ROWS} are needed")
+    data = np.array(data)
+
+    bad = ~np.isfinite(data)
+    if np.any(bad):
+        row, column = np.argwhere(bad)[0]
+        raise ValueError(
+            f"{path}, line {rows[1 + row][0]}: column {names[column]} is {data[row, column]}")
+
+    scale = data[:, 0]
+    steps = np.flatnonzero(np.diff(scale) <= 0)
+    if len(steps):
+        step = steps[0]
+        hint = " (more digits with set numdgt)" if scale[step + 1] == scale[step] else ""
+        raise ValueError(
+            f"{path}, line {rows[2 + step][0]}: {names[0]} does not increase{hint}")
+
+    table = {}
+    for name in columns:
+        where = positions[name]
+        if len(where) == 2:
+            table[name] = data[:, where[0]] + 1j * data[:, where[1]]
+        else:
+            table[name] = data[:, where[0]].copy()
+    return table
+
+
+# CROSSINGS AND EDGES
+
+def _crossings(t, v, level, rising):
+    if rising:
+        hits = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    else:
+        hits = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    fraction = (level - v[hits]) / (v[hits + 1] - v[hits])
+    return t[hits] + fraction * (t[hits + 1] - t[hits])
+
+
+def chop_edges(t, chop, level):
+    t, chop = _series(t, ("chop", chop))
+    return _crossings(t, chop, float(level), rising=True)
+
+
+def crossing_time(t, v, level, rising=True, after=None):
+    t, v = _series(t, ("signal", v))
+    times = _crossings(t, v, float(level), rising)
+    if after is not None:
+        times = times[times >= after]
+    if len(times) == 0:
+        direction = "rising" if rising else "falling"
+        since = "" if after is None else f" after {after:.6g} s"
+        raise ValueError(f"no {direction} crossing of {level:.6g}{since}")
+    return float(times[0])
+
+
+def edges_in_window(edges, t_start, t_stop, least=2):
+    """Chop edges inside [t_start, t_stop], checked for a steady period."""
+    if not t_stop > t_start:
+        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is empty")
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(inside) < least:
+        raise ValueError(
+            f"window {t_start:.6g} to {t_stop:.6g} s holds {len(inside)} chop edges, "
+            f"at least {least} are needed")
+
+    # A glitch on chop would split a period and bias every average, so refuse it.
+    periods = np.diff(inside)
+    typical = np.median(periods)
+    if np.any(np.abs(periods - typical) > 0.05 * typical):
+        raise ValueError(
+            f"chop period varies from {periods.min():.6g} to {periods.max():.6g} s in the window")
+    return inside
+
+
+# AVERAGES
+
+def _integral_at(t, v, x):
+    """Trapezoidal integral of v from t[0] to each x, linear between samples."""
+    steps = np.diff(t) * (v[:-1] + v[1:]) / 2
+    running = np.concatenate(([0.0], np.cumsum(steps)))
+    index = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
+    at_x = np.interp(x, t, v)
+    return running[index] + (x - t[index]) * (v[index] + at_x) / 2
+
+
+def period_averages(t, v, edges):
+    t, v = _series(t, ("signal", v))
+    edges = _edges(t, edges)
+    integral = _integral_at(t, v, edges)
+    averages = np.diff(integral) / np.diff(edges)
+    centres = (edges[:-1] + edges[1:]) / 2
+    return centres, averages
+
+
+def mean_over_periods(t, v, edges):
+    t, v = _series(t, ("signal", v))
+    edges = _edges(t, edges)
+    first, last = _integral_at(t, v, edges[[0, -1]])
+    return float((last - first) / (edges[-1] - edges[0]))
+
+
+def ripple_mvpp(t, vout, edges):
+    t, vout = _series(t, ("vout", vout))
+    edges = _edges(t, edges)
+    at_edges = np.interp(edges, t, vout)
+    worst = -math.inf
+    first = np.searchsorted(t, edges, side="right")
+    last = np.searchsorted(t, edges, side="left")
+    for index in range(len(edges) - 1):
+        inside = vout[first[index]:last[index + 1]]
+        values = np.concatenate((at_edges[index:index + 2], inside))
+        worst = max(worst, values.max() - values.min())
+    return float(worst * 1e3)
+
+
+# TONES
+
+def _fit_tone(t, v, freq, drift):
+    t, v = _series(t, ("signal", v))
+    if not freq > 0:
+        raise ValueError(f"tone frequency {freq} must be positive")
+    count = len(t)
+    terms = 4 if drift else 3
+    if count <= terms:
+        raise ValueError(f"{count} samples cannot fit a tone with {terms} terms")
+
+    # N samples each stand for one step, so they cover N steps of the record.
+    covered = (t[-1] - t[0]) * count / (count - 1)
+    if covered * freq < 1 - 1e-6:
+        raise ValueError(
+            f"record covers {covered:.6g} s, less than one period of {freq:.6g} Hz")
+
+    phase = 2 * math.pi * freq * (t - t[0])
+    columns = [np.ones(count), np.cos(phase), np.sin(phase)]
+    if drift:
+        columns.append((t - t.mean()) / (t[-1] - t[0]))
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < terms:
+        raise ValueError(f"samples cannot resolve a tone at {freq:.6g} Hz")
+    residual = v - basis @ solution
+    amplitude = math.hypot(solution[1], solution[2])
+    return amplitude, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def tone_amplitude(t, v, freq, drift=False):
+    amplitude, _ = _fit_tone(t, v, freq, drift)
+    return amplitude
+
+
+def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level):
+    t, vin, vout, chop = _series(t, ("vin", vin), ("vout", vout), ("chop", chop))
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(
+            f"window {t_start:.6g} to {t_stop:.6g} s is not inside the record "
+            f"{t[0]:.6g} to {t[-1]:.6g} s")
+    edges = edges_in_window(chop_edges(t, chop, level), t_start, t_stop)
+    chop_period = float(np.median(np.diff(edges)))
+    if freq * chop_period >= 0.5:
+        raise ValueError(
+            f"a tone at {freq:.6g} Hz needs more than two chop periods of {chop_period:.6g} s a cycle")
+
+    # whole tone periods
+    cycles = math.floor((edges[-1] - edges[0]) * freq + 1e-3)
+    if cycles < 1:
+        raise ValueError(
+            f"window holds {edges[-1] - edges[0]:.6g} s of whole chop periods, "
+            f"less than one period of {freq:.6g} Hz")
+    target = edges[0] + cycles / freq
+    last = int(np.argmin(np.abs(edges - target)))
+    edges = edges[:last + 1]
+
+    centres, averages_in = period_averages(t, vin, edges)
+    _, averages_out = period_averages(t, vout, edges)
+    amplitude_in, residual_in = _fit_tone(centres, averages_in, freq, drift=True)
+    amplitude_out, _ = _fit_tone(centres, averages_out, freq, drift=True)
+    if not amplitude_in > 0 or residual_in > 0.05 * amplitude_in:
+        raise ValueError(
+            f"vin carries no clean tone at {freq:.6g} Hz (amplitude {amplitude_in:.6g}, "
+            f"residual {residual_in:.6g})")
+    if not amplitude_out > 0:
+        raise ValueError(f"vout carries no tone at {freq:.6g} Hz")
+    return 20 * math.log10(amplitude_out / amplitude_in)

@@ -1,0 +1,224 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+import measure
+from fold_noise import noise_figures
+
+PASSBAND_HZ = (1000.0, 5000.0)
+
+
+def data_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def load(name, columns):
+    return measure.read_table(data_path(name), columns)
+
+
+def logic_level(values, name):
+    # logic swings from 0 to vdd
+    top = float(np.max(values))
+    if not top > 0:
+        raise ValueError(f"{name} never goes above 0 V")
+    return top / 2
+
+
+def window_edges(data, t_start, t_stop):
+    t = data["time"]
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(
+            f"window {t_start:.6g} to {t_stop:.6g} s is not inside the record "
+            f"{t[0]:.6g} to {t[-1]:.6g} s")
+    level = logic_level(data["chop"], "chop")
+    edges = measure.chop_edges(t, data["chop"], level)
+    return measure.edges_in_window(edges, t_start, t_stop)
+
+
+def tone_gain(data, input_name, freq, t_start, t_stop):
+    level = logic_level(data["chop"], "chop")
+    return measure.gain_db(data["time"], data[input_name], data["vout"], data["chop"],
+                           freq, t_start, t_stop, level)
+
+
+# BENCHES
+
+def gain(options):
+    data = load(options.file, ("time", "chop", "vin", "vout"))
+    return {"gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop)}
+
+
+def passband(options):
+    low = load(options.low, ("time", "chop", "vin", "vout"))
+    high = load(options.high, ("time", "chop", "vin", "vout"))
+    gain_low = tone_gain(low, "vin", PASSBAND_HZ[0], options.t_start, options.t_stop)
+    gain_high = tone_gain(high, "vin", PASSBAND_HZ[1], options.t_start, options.t_stop)
+    return {"gain1k_db": gain_low, "gain5k_db": gain_high, "droop_db": gain_low - gain_high}
+
+
+def ripple(options):
+    data = load(options.file, ("time", "chop", "vout"))
+    edges = window_edges(data, options.t_start, options.t_stop)
+    return {"ripple_mvpp": measure.ripple_mvpp(data["time"], data["vout"], edges)}
+
+
+def startup(options):
+    data = load(options.file, ("time", "chop", "enable", "ready", "vout"))
+    t = data["time"]
+    level = logic_level(data["enable"], "enable")
+    try:
+        enabled = measure.crossing_time(t, data["enable"], level)
+    except ValueError:
+        raise ValueError("enable never rises") from None
+    try:
+        ready = measure.crossing_time(t, data["ready"], level, after=enabled)
+    except ValueError:
+        raise ValueError(f"ready never rises after enable at {enabled:.6g} s") from None
+    if not options.settle_at > 0:
+        raise ValueError(f"--settle-at must be positive, got {options.settle_at}")
+    settle_end = enabled + options.settle_at
+    if t[-1] < settle_end:
+        raise ValueError(
+            f"record ends at {t[-1]:.6g} s, before enable + {options.settle_at:.6g} s "
+            f"= {settle_end:.6g} s")
+
+    # The settle figure assumes the channel stays ready until the second average.
+    try:
+        dropped = measure.crossing_time(t, data["ready"], level, rising=False, after=ready)
+    except ValueError:
+        dropped = math.inf
+    if dropped <= settle_end:
+        raise ValueError(f"ready falls at {dropped:.6g} s, before {settle_end:.6g} s")
+
+    edges = measure.chop_edges(t, data["chop"], logic_level(data["chop"], "chop"))
+    first = np.flatnonzero(edges >= ready)
+    last = np.flatnonzero(edges <= settle_end)
+    if len(first) < 2 or len(last) < 2 or last[-1] - 1 < first[0]:
+        raise ValueError(
+            f"no whole chop periods both after ready at {ready:.6g} s "
+            f"and before {settle_end:.6g} s")
+    _, early = measure.period_averages(t, data["vout"], edges[first[0]:first[0] + 2])
+    _, late = measure.period_averages(t, data["vout"], edges[last[-1] - 1:last[-1] + 1])
+    return {
+        "ready_us": (ready - enabled) * 1e6,
+        "settle_mv": abs(early[0] - late[0]) * 1e3,
+    }
+
+
+def function(options):
+    data = load(options.file, ("time", "chop", "vin", "vout", "ready"))
+    t, ready = data["time"], data["ready"]
+    if options.t_start < t[0] or options.t_stop > t[-1]:
+        raise ValueError(
+            f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
+            f"{t[0]:.6g} to {t[-1]:.6g} s")
+    level = logic_level(data["chop"], "chop")
+    inside = (t > options.t_start) & (t < options.t_stop)
+    bounds = np.interp([options.t_start, options.t_stop], t, ready)
+    if np.any(ready[inside] < level) or np.any(bounds < level):
+        raise ValueError(
+            f"ready is not high over the whole window {options.t_start:.6g} "
+            f"to {options.t_stop:.6g} s")
+    return {"gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop)}
+
+
+def supply_current(options):
+    data = load(options.file, ("time", "chop", "idd"))
+    edges = window_edges(data, options.t_start, options.t_stop)
+    current = measure.mean_over_periods(data["time"], data["idd"], edges)
+    if not current > 0:
+        raise ValueError(
+            f"mean supply current is {current:.6g} A; idd must be positive into the circuit")
+    return current
+
+
+def power(options):
+    if not options.vdd > 0:
+        raise ValueError(f"vdd must be positive, got {options.vdd}")
+    current = supply_current(options)
+    return {"power_uw": options.vdd * current * 1e6, "idd_ua": current * 1e6}
+
+
+def powerdown(options):
+    return {"idd_na": supply_current(options) * 1e9}
+
+
+def cmrr(options):
+    differential = load(options.dm, ("time", "chop", "vin", "vout"))
+    common = load(options.cm, ("time", "chop", "vcmin", "vout"))
+    gain_dm = tone_gain(differential, "vin", options.freq, options.t_start, options.t_stop)
+    gain_cm = tone_gain(common, "vcmin", options.freq, options.t_start, options.t_stop)
+    return {"gain_dm_db": gain_dm, "gain_cm_db": gain_cm, "cmrr_db": gain_dm - gain_cm}
+
+
+def noise(options):
+    return noise_figures(data_path(options.amp1), data_path(options.amp2),
+                         data_path(options.pseudo), data_path(options.params))
+
+
+# COMMAND LINE
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(description="measurements on the data files of a bench run")
+    benches = top.add_subparsers(dest="bench", required=True)
+
+    def bench(name, action, files=("file",), tone=False, window=True):
+        command = benches.add_parser(name)
+        command.set_defaults(action=action)
+        for option in files:
+            command.add_argument(f"--{option}", required=True)
+        if tone:
+            command.add_argument("--freq", type=number, required=True)
+        if window:
+            command.add_argument("--from", dest="t_start", type=number, required=True)
+            command.add_argument("--to", dest="t_stop", type=number, required=True)
+        return command
+
+    bench("gain", gain, tone=True)
+    bench("passband", passband, files=("low", "high"))
+    bench("ripple", ripple)
+    bench("startup", startup, window=False).add_argument(
+        "--settle-at", dest="settle_at", type=number, required=True)
+    bench("function", function, tone=True)
+    bench("power", power).add_argument("--vdd", type=number, required=True)
+    bench("powerdown", powerdown)
+    bench("cmrr", cmrr, files=("dm", "cm"), tone=True)
+
+    command = bench("noise", noise, files=(), window=False)
+    command.add_argument("--amp1", default="amp1.txt")
+    command.add_argument("--amp2", default="amp2.txt")
+    command.add_argument("--pseudo", default="pseudo.txt")
+    command.add_argument("--params", default="params.txt")
+    return top
+
+
+def main(arguments=None):
+    options = parser().parse_args(arguments)
+    try:
+        figures = options.action(options)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} came out as {value}")
+    except (ValueError, OSError) as error:
+        print(f"post.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+* Miller-compensated second stage, two common-source halves
+.subckt ota_out vdd vss en enb s2p s2n outp outn vbp vcmo vref
+
+* POWER-DOWN SWITCHES
+xfoot vssi en vss vss sg13_lv_nmos w=4u l=0.13u
+* outputs pulled to vss in power-down
+xpdp outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpdn outn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff vref enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* COMMON-SOURCE HALVES
+* 3 uA each; low W/L raises Vgs so that the first stage output sits inside its cascode window
+xcs1 outn s2p vssi vss sg13_lv_nmos w=1.5u l=2u
+xcs2 outp s2n vssi vss sg13_lv_nmos w=1.5u l=2u
+
+* LOADS
+* driven by the output CMFB, 3 times its 1 uA diode
+xld1 outn vcmo vdd vdd sg13_lv_pmos w=12u l=2u ng=3
+xld2 outp vcmo vdd vdd sg13_lv_pmos w=12u l=2u ng=3
+
+* FIRST-STAGE REFERENCE
+* replica of a common-source device at 1 uA; cmfb_fc holds the first stage output here
+xrs vref vbp vdd vdd sg13_lv_pmos w=4u l=2u
+xrep vref vref vssi vss sg13_lv_nmos w=0.5u l=2u
+
+* MILLER CAPACITORS
+* sized for a closed-loop corner near 10 kHz with a loop factor of 1/101
+xcm1 outn s2p cap_cmim w=60u l=60u
+xcm2 outp s2n cap_cmim w=60u l=60u
+.ends ota_out
