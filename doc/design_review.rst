@@ -62,7 +62,8 @@ reading of the plan and the specification, with nothing simulated.
        loop bandwidth at slow_1p08V_70C.
      - serious
      - Cm is sized from the simulated pair at slow_1p08V_70C; the loop crossing is checked there.
-     - passband row; loops bench
+     - passband row; loops bench; the ripple row, which the worst mismatch samples miss
+       (``doc/failures/ripple_mismatch.rst``)
    * - R7
      - vcm runs from about 0.38 V to 0.8 V over the corners, where short-channel NMOS switches
        have no overdrive.

@@ -65,17 +65,17 @@ Rows marked open stand in `signoff/pending` with their reasons.
 | passband_5k (droop) | within 3 dB | 0.62 dB | slow_1p08V_0C | met |
 | low_corner | at most 10 Hz | 42 Hz; no operating point at fast_1p32V_70C | slow_1p08V_70C | open |
 | noise (estimate) | at most 3 uVrms | 73.5 uVrms | fast_1p32V_70C | open, attempt 1 of 3 |
-| ripple, 30 samples | at most 400 mVpp | RIPPLE | typ_1p20V_27C | RIPPLE_STATUS |
-| ready | at most 500 us | READY | READY_CORNER | READY_STATUS |
-| settled | at most 100 mV | SETTLED | SETTLED_CORNER | SETTLED_STATUS |
+| ripple, 30 samples | at most 400 mVpp | 533 mVpp | typ_1p20V_27C | open |
+| ready | at most 500 us | 350 us (stand-in clock generator); not measured in the sign-off run | typ_1p20V_27C | open (solver stops) |
+| settled | at most 100 mV | 0.03 mV (stand-in clock generator); not measured in the sign-off run | typ_1p20V_27C | open (solver stops) |
 | active_power | at most 50 uW | 31.6 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 220 nA | fast_1p32V_70C | open |
-| cmrr, 10 samples (stretch) | at least 60 dB | CMRR | typ_1p20V_27C | stretch, gates nothing |
+| cmrr, 10 samples (stretch) | at least 60 dB | 83.9 dB worst of the samples read | typ_1p20V_27C | stretch, gates nothing |
 | function_typical | 39.5 to 40.5 dB | FUNCTYP | typ_1p20V_27C | FUNCTYP_STATUS |
-| function_corners | 39.5 to 40.5 dB | FUNCCOR | FUNCCOR_CORNER | FUNCCOR_STATUS |
+| function_corners | 39.5 to 40.5 dB | FUNCCOR | | open (solver stops at some corners) |
 | main_loop_pm | at least 45 deg | 90.9 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
 | fc_cmfb_pm | at least 45 deg | 133 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
-| out_cmfb_pm | at least 45 deg | 119 deg | fast_1p32V_70C | open at slow_1p08V_0C (no operating point) |
+| out_cmfb_pm | at least 45 deg | 119 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
 | bias_start | at most 100 us | 0.72 us | slow_1p08V_70C | met |
 | model_gain | at most 0.3 dB | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
