@@ -61,18 +61,18 @@ Rows marked open stand in `signoff/pending` with their reasons.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| gain_1k | 39.5 to 40.5 dB | 39.82 dB | slow_1p08V_70C | met |
-| passband_5k (droop) | within 3 dB | 0.62 dB | slow_1p08V_0C | met |
+| gain_1k | 39.5 to 40.5 dB | 39.82 dB | slow_1p08V_70C | met where it ran; listed, since the solver stopped at slow_1p08V_70C in a later run |
+| passband_5k (droop) | within 3 dB | 0.62 dB | slow_1p08V_0C | met where it ran; listed, since the solver stopped at both slow corners in a later run |
 | low_corner | at most 10 Hz | 42 Hz; no operating point at fast_1p32V_70C | slow_1p08V_70C | open |
 | noise (estimate) | at most 3 uVrms | 73.5 uVrms | fast_1p32V_70C | open, attempt 1 of 3 |
 | ripple, 30 samples | at most 400 mVpp | 533 mVpp | typ_1p20V_27C | open |
-| ready | at most 500 us | 350 us (stand-in clock generator); not measured in the sign-off run | typ_1p20V_27C | open (solver stops) |
-| settled | at most 100 mV | 0.03 mV (stand-in clock generator); not measured in the sign-off run | typ_1p20V_27C | open (solver stops) |
+| ready | at most 500 us | 350 us in a run with an ideal stand-in for the clock generator; the solver stops at slow_1p08V_0C and slow_1p08V_70C | typ_1p20V_27C | open |
+| settled | at most 100 mV | 0.03 mV in the same stand-in run; the solver stops at slow_1p08V_0C and slow_1p08V_70C | typ_1p20V_27C | open |
 | active_power | at most 50 uW | 31.6 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 220 nA | fast_1p32V_70C | open |
 | cmrr, 10 samples (stretch) | at least 60 dB | 83.9 dB worst of the samples read | typ_1p20V_27C | stretch, gates nothing |
-| function_typical | 39.5 to 40.5 dB | FUNCTYP | typ_1p20V_27C | FUNCTYP_STATUS |
-| function_corners | 39.5 to 40.5 dB | FUNCCOR | | open (solver stops at some corners) |
+| function_typical | 39.5 to 40.5 dB | not measured to the end yet: the run takes over 30 minutes on a loaded machine | typ_1p20V_27C | to be shown by CI |
+| function_corners | 39.5 to 40.5 dB | not measured: the solver stops at slow_1p08V_0C and slow_1p08V_70C | | open |
 | main_loop_pm | at least 45 deg | 90.9 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
 | fc_cmfb_pm | at least 45 deg | 133 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
 | out_cmfb_pm | at least 45 deg | 119 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
