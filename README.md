@@ -71,7 +71,7 @@ Rows marked open stand in `signoff/pending` with their reasons.
 | active_power | at most 50 uW | 31.6 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 220 nA | fast_1p32V_70C | open |
 | cmrr, 10 samples (stretch) | at least 60 dB | 83.9 dB worst of the samples read | typ_1p20V_27C | stretch, gates nothing |
-| function_typical | 39.5 to 40.5 dB | not measured to the end yet: the run takes over 30 minutes on a loaded machine | typ_1p20V_27C | to be shown by CI |
+| function_typical | 39.5 to 40.5 dB | not measured to the end yet: the run took over 30 minutes on a loaded machine | typ_1p20V_27C | open |
 | function_corners | 39.5 to 40.5 dB | not measured: the solver stops at slow_1p08V_0C and slow_1p08V_70C | | open |
 | main_loop_pm | at least 45 deg | 90.9 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
 | fc_cmfb_pm | at least 45 deg | 133 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
