@@ -66,8 +66,8 @@ Rows marked open stand in `signoff/pending` with their reasons.
 | low_corner | at most 10 Hz | 42 Hz; no operating point at fast_1p32V_70C | slow_1p08V_70C | open |
 | noise (estimate) | at most 3 uVrms | 73.5 uVrms | fast_1p32V_70C | open, attempt 1 of 3 |
 | ripple, 30 samples | at most 400 mVpp | 533 mVpp | typ_1p20V_27C | open |
-| ready | at most 500 us | 350 us in a run with an ideal stand-in for the clock generator; the solver stops at slow_1p08V_0C and slow_1p08V_70C | typ_1p20V_27C | open |
-| settled | at most 100 mV | 0.03 mV in the same stand-in run; the solver stops at slow_1p08V_0C and slow_1p08V_70C | typ_1p20V_27C | open |
+| ready | at most 500 us | not measured in a sign-off run (the solver stops at slow_1p08V_0C and slow_1p08V_70C); a plain ngspice run with an ideal stand-in for the clock generator gave 350 us | typ_1p20V_27C | open |
+| settled | at most 100 mV | not measured in a sign-off run; 0.03 mV in the same plain ngspice stand-in run | typ_1p20V_27C | open |
 | active_power | at most 50 uW | 31.6 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 220 nA | fast_1p32V_70C | open |
 | cmrr, 10 samples (stretch) | at least 60 dB | 83.9 dB worst of the samples read | typ_1p20V_27C | stretch, gates nothing |
