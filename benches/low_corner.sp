@@ -1,19 +1,23 @@
 * Low -3 dB point, .ac of the channel with the choppers held in one phase
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
+.param phase=1
+
+* The output difference at DC is the leakage difference of the summing nodes times 10 GOhm, so
+* the model's current rounding at those nodes moves it by mV between Newton iterations. The
+* operating point is therefore solved to 10 mV of node voltage; the common mode of the summing
+* nodes, which sets the pseudo-resistance, repeats within a few mV.
+.options reltol=1e-3 vntol=1e-2 itl1=2000
 
 * SUPPLY AND CONTROLS
+* kit buffers hold the pins: reset open, bias on, chop static in one phase
 vdd vdd 0 {vdd}
 vben benr 0 {vdd}
-rben benr ben 100
-cben ben 0 20f
+xdrv_ben ben benr vdd 0 sg13g2_buf_2
 vrst rstr 0 0
-rrst rstr rst 100
-crst rst 0 20f
-* chop held high: input and output choppers straight through
-vchop chopr 0 {vdd}
-rchop chopr chop 100
-cchop chop 0 20f
+xdrv_rst rst rstr vdd 0 sg13g2_buf_2
+vchop chopr 0 {vdd*phase}
+xdrv_chop chop chopr vdd 0 sg13g2_buf_2
 
 * ELECTRODES
 * unit differential; 10 kOhm and 8.2 nF each side, DC path on the electrode side only
@@ -32,13 +36,36 @@ cl outp outn 2p
 xch vdd 0 inp inn outp outn chop ben rst channel
 
 .control
-ac dec 50 1m 100k
-let gain = db(v(outp)-v(outn))
-meas ac g1k find gain at=1k
-let lowlevel = g1k-3
-meas ac f3db_hz when gain=lowlevel rise=1
-if f3db_hz > 0
-  echo "f3db_hz = $&f3db_hz"
+* results live in the constant plot, which destroy all keeps
+let worst = 0
+let found = 0
+let sumdc = 0
+let f3db = 0
+foreach held 1 0
+  alterparam phase = $held
+  reset
+  op
+  let sumdc = (v(xch.sump) + v(xch.sumn))/2 - (v(outp) + v(outn))/2
+  destroy all
+  ac dec 40 0.1 100k
+  let gain = db(v(outp)-v(outn))
+  meas ac g1k find gain at=1k
+  let lowlevel = g1k - 3
+  let f3db = -1
+  meas ac f3db when gain=lowlevel rise=1
+  echo "phase $held: f3db = $&f3db Hz, g1k = $&g1k dB, summing nodes $&sumdc V above the outputs"
+  if f3db > 0
+    let found = found + 1
+    if f3db > worst
+      let worst = f3db
+    end
+  end
+  destroy all
+end
+if found = 2
+  echo "f3db_hz = $&worst"
+else
+  echo "Error: low_corner: the -3 dB point was not found in both phases"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb
+.subckt bias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vpr
 
 * BETA MULTIPLIER
 xpa vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u $ vbp reference, 0.25 uA/um at L = 2u
@@ -28,7 +28,7 @@ xckick kick vdd cap_cmim w=7u l=7u $ smallest cmim, 70 fF
 * CASCODE GATES AND VCM REPLICA
 * one PTAT drop sets both the Vsd under vbcp and the tail margin under vcm
 xhead header enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ 1 uA at a few mV
-xrtap header tap vss rppd w=0.5u l=20.46u b=19 $ 217 kOhm, 0.21 V at 1 uA
+xrtap header tap vss rppd w=0.5u l=22.5u b=19 $ 238 kOhm, 0.23 V at 1 uA
 xcp vbcp vbcp tap vdd sg13_lv_pmos w=2u l=0.5u $ 6u/0.5u cascode at a third of its current
 xcpc vbcp vbcn vbcp_sink vss sg13_lv_nmos w=1.33u l=0.5u $ cascode density at 0.5 uA
 xcps vbcp_sink vbn vbcp_stack vss sg13_lv_nmos w=2u l=2u $ two vbn references in series, 0.5 uA
@@ -67,6 +67,25 @@ xswp push_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 xpushd push push vdd vdd sg13_lv_pmos w=1u l=0.5u $ a twentieth of xop
 xhop out_head enb vdd vdd sg13_lv_pmos w=2u l=0.13u $ 5 uA with little drop
 xop vcmb push out_head vdd sg13_lv_pmos w=20u l=0.5u ng=5 $ 20x xpushd, sources over 4.5 uA
+
+* PSEUDO-RESISTOR GATE
+* A replica of 1000 pseudo-resistor stacks in parallel takes 1 nA with its source held at vcm
+* by a small amplifier that drives every gate, so each stack in the channel passes about 1 pA
+* in saturation. The 1 nA is folded down through PMOS mirrors, since a long NMOS at
+* fast_1p32V_70C leaks about 1 nA a finger with its gate at its source.
+xprs pr_fold vbn pr_foot vss sg13_lv_nmos w=0.15u l=20u $ about 22 nA from the vbn reference
+xprf pr_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+xprd pr_fold pr_fold vdd vdd sg13_lv_pmos w=3.3u l=10u ng=22 $ 22 fingers of the source below
+xprc pr_src pr_fold vdd vdd sg13_lv_pmos w=0.15u l=10u $ one finger, 1 nA
+xpr1 pr_src vpr pr_mid vdd sg13_lv_pmos w=150u l=1u ng=1000 $ 1000 fingers of the pseudo-resistor device
+xpr2 pr_mid vpr vss vdd sg13_lv_pmos w=150u l=1u ng=1000 $ as xpr1, drain on vss so the stack is saturated
+* amplifier: pr_src on the inverting side, so a high source pulls every gate down
+xpat pr_tail vbp vdd vdd sg13_lv_pmos w=0.4u l=2u $ about 0.1 uA
+xpap pr_load vcmb pr_tail vdd sg13_lv_pmos w=4u l=4u $ weak inversion, long for gain
+xpan vpr pr_src pr_tail vdd sg13_lv_pmos w=4u l=4u $ as xpap
+xpld pr_load pr_load vss vss sg13_lv_nmos w=1u l=8u $ long, so the mirror holds at 0.17 to 0.65 V of output
+xplm vpr pr_load vss vss sg13_lv_nmos w=1u l=8u $ as xpld
+xpdpr vpr enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ gates low in power-down, so Cf is shorted
 
 * POWER-DOWN PULLS
 * minimum switches, they carry no DC current

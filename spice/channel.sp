@@ -3,7 +3,7 @@
 
 * CLOCKS AND BIAS
 xclk vdd vss chop bias_en en enb ci1 ci1b ci2 ci2b co1 co1b co2 co2b clkgen
-xbias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb bias
+xbias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vpr bias
 
 * INPUT CAPACITORS
 xcinp inp sump cin_array
@@ -11,17 +11,23 @@ xcinn inn sumn cin_array
 
 * FEEDBACK
 * one unit of the input array, so the gain rests on a ratio of 100 equal units
-xcfp outn sump cap_cmim w=11.5u l=11.5u
-xcfn outp sumn cap_cmim w=11.5u l=11.5u
-xprp vdd sump outn pseudores
-xprn vdd sumn outp pseudores
+xcfp outn sump cap_cmim w=44.7u l=44.7u
+xcfn outp sumn cap_cmim w=44.7u l=44.7u
+xprp vdd sump outn vpr pseudores
+xprn vdd sumn outp vpr pseudores
 
 * RESET
-* L = 0.5u for overdrive at vcm 0.38 V; small W keeps the charge dropped at release small
-xrfp sump rst outn vss sg13_lv_nmos w=1u l=0.5u
-xrfn sumn rst outp vss sg13_lv_nmos w=1u l=0.5u
-xrcp sump rst vcmb vss sg13_lv_nmos w=1u l=0.5u
-xrcn sumn rst vcmb vss sg13_lv_nmos w=1u l=0.5u
+* L = 0.13u, since longer NMOS devices leak through the gate into the summing node
+xrfp sump rst outn vss sg13_lv_nmos w=1u l=0.13u
+xrfn sumn rst outp vss sg13_lv_nmos w=1u l=0.13u
+xrcp sump rst vcmb vss sg13_lv_nmos w=1u l=0.13u
+xrcn sumn rst vcmb vss sg13_lv_nmos w=1u l=0.13u
+
+* GATE-CURRENT COMPENSATION
+* A PMOS with its gate on vss and its well on the node draws gate current out of each summing
+* node, against the input pair's gate current into it. Both grow towards fast_1p32V_70C.
+xgcp sump vss sump sump sg13_lv_pmos w=0.4u l=0.2u
+xgcn sumn vss sumn sumn sg13_lv_pmos w=0.4u l=0.2u
 
 * AMPLIFIER
 xota vdd vss en enb sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
@@ -29,4 +35,19 @@ xota vdd vss en enb sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2
 xcmfc vdd vss en enb fop fon vref vbp vcmfc cmfb_fc
 xout vdd vss en enb s2p s2n outp outn vbp vcmo vref ota_out
 xcmo vdd vss en enb outp outn vcm vbp vcmo cmfb_out
+
+* WIRE LOADS
+* estimated routes at 0.17 fF/um (Metal2 and Metal3 with neighbours), until the channel is drawn
+xwsp sump vss cparasitic c=100f $ 600 um from the core across the input array
+xwsn sumn vss cparasitic c=100f $ as xwsp
+xwop outp vss cparasitic c=50f $ 300 um to the feedback capacitor and reset switches
+xwon outn vss cparasitic c=50f $ as xwop
+xwi1 ci1 vss cparasitic c=17f $ 100 um from the clock generator to the input chopper
+xwi1b ci1b vss cparasitic c=17f $ as xwi1
+xwi2 ci2 vss cparasitic c=17f $ as xwi1
+xwi2b ci2b vss cparasitic c=17f $ as xwi1
+xwo1 co1 vss cparasitic c=17f $ 100 um to the output chopper
+xwo1b co1b vss cparasitic c=17f $ as xwo1
+xwo2 co2 vss cparasitic c=17f $ as xwo1
+xwo2b co2b vss cparasitic c=17f $ as xwo1
 .ends channel

@@ -19,9 +19,9 @@ xb2 dump vcm tb vdd sg13_lv_pmos w=4u l=1u
 
 * LOADS AND FOLD
 * sense current falls as the output common mode rises, which raises vcmo and cuts the loads
-xds sense sense vssi vss sg13_lv_nmos w=2u l=2u
-xdd dump dump vssi vss sg13_lv_nmos w=2u l=2u
-xm vcmo sense vssi vss sg13_lv_nmos w=2u l=2u
+xds sense sense vssi vss sg13_lv_nmos w=2u l=8u
+xdd dump dump vssi vss sg13_lv_nmos w=2u l=8u
+xm vcmo sense vssi vss sg13_lv_nmos w=2u l=8u
 * 1 uA diode, mirrored three times into each output load
 xdp vcmo vcmo vdd vdd sg13_lv_pmos w=4u l=2u
 .ends cmfb_out

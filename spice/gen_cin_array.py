@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 UNITS = 100
-UNIT = "cap_cmim w=11.5u l=11.5u"
+UNIT = "cap_cmim w=44.7u l=44.7u"
 
 
 def netlist():
