@@ -41,6 +41,7 @@ let worst = 0
 let found = 0
 let sumdc = 0
 let f3db = 0
+let fhigh = 0
 foreach held 1 0
   alterparam phase = $held
   reset
@@ -53,7 +54,9 @@ foreach held 1 0
   let lowlevel = g1k - 3
   let f3db = -1
   meas ac f3db when gain=lowlevel rise=1
-  echo "phase $held: f3db = $&f3db Hz, g1k = $&g1k dB, summing nodes $&sumdc V above the outputs"
+  let fhigh = -1
+  meas ac fhigh when gain=lowlevel fall=last
+  echo "phase $held: f3db = $&f3db Hz, upper corner $&fhigh Hz, g1k = $&g1k dB, summing nodes $&sumdc V above the outputs"
   if f3db > 0
     let found = found + 1
     if f3db > worst

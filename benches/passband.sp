@@ -8,15 +8,14 @@
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-vben benr 0 pwl(0 0 1u 0 1.005u {vdd})
-rben benr ben 100
-cben ben 0 20f
+* kit buffers drive the pins from ideal sources, so every edge is a real CMOS edge; the bias
+* is on from the start, since the channel asleep has no operating point of its own
+vben benr 0 {vdd}
+xdrv_ben ben benr vdd 0 sg13g2_buf_2
 vrst rstr 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
-rrst rstr rst 100
-crst rst 0 20f
+xdrv_rst rst rstr vdd 0 sg13g2_buf_2
 vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
-rchop chopr chop 100
-cchop chop 0 20f
+xdrv_chop chop chopr vdd 0 sg13g2_buf_2
 
 * ELECTRODES
 * 100 uVpp differential; 10 kOhm and 8.2 nF each side, DC path on the electrode side only

@@ -19,9 +19,10 @@ xin1 fp gp ts vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xin2 fn gn ts vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * NMOS SINKS
-* 4.25 uA each, the CMFB mirror ratio of 4.25 from its 1 uA diode
-xsink1 fp vcmfc vssi vss sg13_lv_nmos w=8.5u l=2u ng=4
-xsink2 fn vcmfc vssi vss sg13_lv_nmos w=8.5u l=2u ng=4
+* 4.25 uA each, the CMFB mirror ratio of 4.25 from its 1 uA diode; W and L both doubled from
+* 8.5u/2u, so the mismatch referred to the input halves at the same Vdsat
+xsink1 fp vcmfc vssi vss sg13_lv_nmos w=17u l=4u ng=8
+xsink2 fn vcmfc vssi vss sg13_lv_nmos w=17u l=4u ng=8
 
 * NMOS CASCODES
 xcn1 fon vbcn fp vss sg13_lv_nmos w=4u l=0.5u

@@ -20,6 +20,6 @@ xb2 vcmfc vref tb vdd sg13_lv_pmos w=4u l=1u
 
 * LOADS
 * vcmfc diode carries 1 uA at balance and is mirrored 4.25 times into each sink
-xdc vcmfc vcmfc vssi vss sg13_lv_nmos w=2u l=2u
-xdd dump dump vssi vss sg13_lv_nmos w=2u l=2u
+xdc vcmfc vcmfc vssi vss sg13_lv_nmos w=4u l=4u ng=2
+xdd dump dump vssi vss sg13_lv_nmos w=4u l=4u ng=2
 .ends cmfb_fc

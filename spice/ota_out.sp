@@ -24,9 +24,10 @@ xrs vref vbp vdd vdd sg13_lv_pmos w=4u l=2u
 xrep vref vref vssi vss sg13_lv_nmos w=1u l=4u
 
 * MILLER CAPACITORS
-* sized for a closed-loop corner near 10 kHz with a loop factor of 1/101
-xcm1 outn s2p cap_cmim w=60u l=60u
-xcm2 outp s2n cap_cmim w=60u l=60u
+* 8.4 pF for a closed-loop corner near 7 kHz at slow_1p08V_70C with a loop factor of 1/101;
+* the chopped offset's ripple triangle scales with that corner
+xcm1 outn s2p cap_cmim w=75u l=75u
+xcm2 outp s2n cap_cmim w=75u l=75u
 
 * WIRE LOADS
 * estimated routes at 0.17 fF/um until the stage is drawn
