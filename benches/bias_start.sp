@@ -10,7 +10,7 @@ venb enb_source 0 pwl(0 0 1u {vdd} 10u {vdd} 10.005u 0 300u 0 300.005u {vdd})
 ren en_source en 100
 renb enb_source enb 100
 
-xbias vdd 0 en enb vbp vbcp vbn vbcn vcm vcmb bias
+xbias vdd 0 en enb vbp vbcp vbn vbcn vcm vcmb vpr bias
 
 * LOADS
 cvbp vbp 0 1p
@@ -19,6 +19,7 @@ cvbcp vbcp 0 1p
 cvbcn vbcn 0 1p
 cvcm vcm 0 0.2p
 cvcmb vcmb 0 2p
+cvpr vpr 0 20f
 
 * BIAS CURRENT PROBE
 * fed from its own source so that vdd carries the block's current alone
