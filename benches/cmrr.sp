@@ -1,7 +1,6 @@
-* Common-mode rejection at 1 kHz: differential, then common-mode tone, chopped transients of the channel
+* Common-mode rejection at 1 kHz: one chopped transient of the channel, common-mode tone at 1 kHz and differential tone at 2 kHz
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
-.param dm=1 cm=0
 
 * no kit flip-flops here, so the looser tolerances of ngspice serve and run three times faster
 .options reltol=1e-3 trtol=7
@@ -18,9 +17,11 @@ vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
 xdrv_chop chop chopr vdd 0 sg13g2_buf_2
 
 * ELECTRODES
-* 100 uVpp differential, then 10 mVpp common mode; 10 kOhm and 8.2 nF each side
-vsp sp 0 sin(0 {25u*dm+5m*cm} 1k 0)
-vsn sn 0 sin(0 {-25u*dm+5m*cm} 1k 0)
+* 10 mVpp common mode at 1 kHz and 100 uVpp differential at 2 kHz, where the differential
+* gain is within 0.2 dB of its value at 1 kHz; 10 kOhm and 8.2 nF each side
+vcm cmsrc 0 sin(0 5m 1k 0)
+vsp sp cmsrc sin(0 25u 2k 0)
+vsn sn cmsrc sin(0 -25u 2k 0)
 rep sp ep 10k
 cep ep inp 8.2n
 ren sn en 10k
@@ -35,25 +36,14 @@ xch vdd 0 inp inn outp outn chop ben rst channel
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(chop)
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-
-* DIFFERENTIAL
 tran 1n 1.22m 0 200n
 let vin = v(inp)-v(inn)
-let vout = v(outp)-v(outn)
-let chop = v(chop)
-wrdata dm.txt chop vin vout
-
-* COMMON MODE
-alterparam dm=0
-alterparam cm=1
-reset
-tran 1n 1.22m 0 200n
 let vcmin = (v(inp)+v(inn))/2
 let vout = v(outp)-v(outn)
 let chop = v(chop)
-wrdata cm.txt chop vcmin vout
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata cmrr.txt chop vin vcmin vout
 .endc
 .end

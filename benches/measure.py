@@ -215,32 +215,44 @@ def ripple_mvpp(t, vout, edges):
 
 # TONES
 
-def _fit_tone(t, v, freq, drift):
+def _fit_tones(t, v, freqs, drift):
+    """Least-squares fit of an offset, a sine at each frequency and an optional ramp."""
     t, v = _series(t, ("signal", v))
-    if not freq > 0:
-        raise ValueError(f"tone frequency {freq} must be positive")
+    freqs = [float(freq) for freq in freqs]
+    if not freqs or any(not freq > 0 for freq in freqs):
+        raise ValueError(f"tone frequencies {freqs} must be positive")
+    if len(set(freqs)) != len(freqs):
+        raise ValueError(f"tone frequencies {freqs} repeat")
     count = len(t)
-    terms = 4 if drift else 3
+    terms = 1 + 2 * len(freqs) + (1 if drift else 0)
     if count <= terms:
-        raise ValueError(f"{count} samples cannot fit a tone with {terms} terms")
+        raise ValueError(f"{count} samples cannot fit {len(freqs)} tones with {terms} terms")
 
     # N samples each stand for one step, so they cover N steps of the record.
     covered = (t[-1] - t[0]) * count / (count - 1)
-    if covered * freq < 1 - 1e-6:
+    if covered * min(freqs) < 1 - 1e-6:
         raise ValueError(
-            f"record covers {covered:.6g} s, less than one period of {freq:.6g} Hz")
+            f"record covers {covered:.6g} s, less than one period of {min(freqs):.6g} Hz")
 
-    phase = 2 * math.pi * freq * (t - t[0])
-    columns = [np.ones(count), np.cos(phase), np.sin(phase)]
+    columns = [np.ones(count)]
+    for freq in freqs:
+        phase = 2 * math.pi * freq * (t - t[0])
+        columns += [np.cos(phase), np.sin(phase)]
     if drift:
         columns.append((t - t.mean()) / (t[-1] - t[0]))
     basis = np.column_stack(columns)
     solution, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < terms:
-        raise ValueError(f"samples cannot resolve a tone at {freq:.6g} Hz")
+        raise ValueError(f"samples cannot resolve tones at {freqs} Hz")
     residual = v - basis @ solution
-    amplitude = math.hypot(solution[1], solution[2])
-    return amplitude, float(np.sqrt(np.mean(residual ** 2)))
+    amplitudes = [math.hypot(solution[1 + 2 * index], solution[2 + 2 * index])
+                  for index in range(len(freqs))]
+    return amplitudes, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def _fit_tone(t, v, freq, drift):
+    amplitudes, residual = _fit_tones(t, v, [freq], drift)
+    return amplitudes[0], residual
 
 
 def tone_amplitude(t, v, freq, drift=False):
@@ -248,7 +260,8 @@ def tone_amplitude(t, v, freq, drift=False):
     return amplitude
 
 
-def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level):
+def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level, others=()):
+    """Gain at freq over whole chop periods; tones at others are fitted alongside."""
     t, vin, vout, chop = _series(t, ("vin", vin), ("vout", vout), ("chop", chop))
     if t_start < t[0] or t_stop > t[-1]:
         raise ValueError(
@@ -272,8 +285,10 @@ def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level):
 
     centres, averages_in = period_averages(t, vin, edges)
     _, averages_out = period_averages(t, vout, edges)
-    amplitude_in, residual_in = _fit_tone(centres, averages_in, freq, drift=True)
-    amplitude_out, _ = _fit_tone(centres, averages_out, freq, drift=True)
+    tones = [freq, *others]
+    amplitudes_in, residual_in = _fit_tones(centres, averages_in, tones, drift=True)
+    amplitudes_out, _ = _fit_tones(centres, averages_out, tones, drift=True)
+    amplitude_in, amplitude_out = amplitudes_in[0], amplitudes_out[0]
     if not amplitude_in > 0 or residual_in > 0.05 * amplitude_in:
         raise ValueError(
             f"vin carries no clean tone at {freq:.6g} Hz (amplitude {amplitude_in:.6g}, "

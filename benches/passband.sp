@@ -1,7 +1,6 @@
-* Passband: gain at 1 kHz and at 5 kHz, two chopped transients of the channel
+* Passband: gain at 1 kHz and at 5 kHz, one chopped transient of the channel with both tones
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
-.param ftone=1k
 
 * no kit flip-flops here, so the looser tolerances of ngspice serve and run three times faster
 .options reltol=1e-3 trtol=7
@@ -18,9 +17,12 @@ vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
 xdrv_chop chop chopr vdd 0 sg13g2_buf_2
 
 * ELECTRODES
-* 100 uVpp differential; 10 kOhm and 8.2 nF each side, DC path on the electrode side only
-vsp sp 0 sin(0 25u {ftone} 0)
-vsn sn 0 sin(0 -25u {ftone} 0)
+* 50 uVpp of each tone, differential; 10 kOhm and 8.2 nF each side, DC path on the electrode
+* side only
+vsp1 sp1 0 sin(0 12.5u 1k 0)
+vsp sp sp1 sin(0 12.5u 5k 0)
+vsn1 sn1 0 sin(0 -12.5u 1k 0)
+vsn sn sn1 sin(0 -12.5u 5k 0)
 rep sp ep 10k
 cep ep inp 8.2n
 ren sn en 10k
@@ -35,24 +37,13 @@ xch vdd 0 inp inn outp outn chop ben rst channel
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(chop)
+tran 1n 1.22m 0 200n
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+let chop = v(chop)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-
-* 1 KHZ
-tran 1n 1.22m 0 200n
-let vin = v(inp)-v(inn)
-let vout = v(outp)-v(outn)
-let chop = v(chop)
-wrdata pass1k.txt chop vin vout
-
-* 5 KHZ
-alterparam ftone=5k
-reset
-tran 1n 1.22m 0 200n
-let vin = v(inp)-v(inn)
-let vout = v(outp)-v(outn)
-let chop = v(chop)
-wrdata pass5k.txt chop vin vout
+wrdata pass.txt chop vin vout
 .endc
 .end

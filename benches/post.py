@@ -41,10 +41,10 @@ def window_edges(data, t_start, t_stop):
     return measure.edges_in_window(edges, t_start, t_stop)
 
 
-def tone_gain(data, input_name, freq, t_start, t_stop):
+def tone_gain(data, input_name, freq, t_start, t_stop, others=()):
     level = logic_level(data["chop"], "chop")
     return measure.gain_db(data["time"], data[input_name], data["vout"], data["chop"],
-                           freq, t_start, t_stop, level)
+                           freq, t_start, t_stop, level, others)
 
 
 # BENCHES
@@ -55,10 +55,10 @@ def gain(options):
 
 
 def passband(options):
-    low = load(options.low, ("time", "chop", "vin", "vout"))
-    high = load(options.high, ("time", "chop", "vin", "vout"))
-    gain_low = tone_gain(low, "vin", PASSBAND_HZ[0], options.t_start, options.t_stop)
-    gain_high = tone_gain(high, "vin", PASSBAND_HZ[1], options.t_start, options.t_stop)
+    data = load(options.file, ("time", "chop", "vin", "vout"))
+    low, high = PASSBAND_HZ
+    gain_low = tone_gain(data, "vin", low, options.t_start, options.t_stop, others=(high,))
+    gain_high = tone_gain(data, "vin", high, options.t_start, options.t_stop, others=(low,))
     return {"gain1k_db": gain_low, "gain5k_db": gain_high, "droop_db": gain_low - gain_high}
 
 
@@ -150,10 +150,15 @@ def powerdown(options):
 
 
 def cmrr(options):
-    differential = load(options.dm, ("time", "chop", "vin", "vout"))
-    common = load(options.cm, ("time", "chop", "vcmin", "vout"))
-    gain_dm = tone_gain(differential, "vin", options.freq, options.t_start, options.t_stop)
-    gain_cm = tone_gain(common, "vcmin", options.freq, options.t_start, options.t_stop)
+    # The common-mode tone sits at --freq and the differential one at --dm-freq, in one record,
+    # so each gain is fitted with the other tone alongside.
+    data = load(options.file, ("time", "chop", "vin", "vcmin", "vout"))
+    if options.dm_freq == options.freq:
+        raise ValueError(f"the two tones must differ, both are at {options.freq:.6g} Hz")
+    gain_dm = tone_gain(data, "vin", options.dm_freq, options.t_start, options.t_stop,
+                        others=(options.freq,))
+    gain_cm = tone_gain(data, "vcmin", options.freq, options.t_start, options.t_stop,
+                        others=(options.dm_freq,))
     return {"gain_dm_db": gain_dm, "gain_cm_db": gain_cm, "cmrr_db": gain_dm - gain_cm}
 
 
@@ -188,14 +193,15 @@ def parser():
         return command
 
     bench("gain", gain, tone=True)
-    bench("passband", passband, files=("low", "high"))
+    bench("passband", passband)
     bench("ripple", ripple)
     bench("startup", startup, window=False).add_argument(
         "--settle-at", dest="settle_at", type=number, required=True)
     bench("function", function, tone=True)
     bench("power", power).add_argument("--vdd", type=number, required=True)
     bench("powerdown", powerdown)
-    bench("cmrr", cmrr, files=("dm", "cm"), tone=True)
+    bench("cmrr", cmrr, tone=True).add_argument(
+        "--dm-freq", dest="dm_freq", type=number, required=True)
 
     command = bench("noise", noise, files=(), window=False)
     command.add_argument("--amp1", default="amp1.txt")

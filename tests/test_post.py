@@ -91,29 +91,65 @@ def test_gain(tmp_path, monkeypatch, capsys):
     assert figures == {"gain_db": pytest.approx(40.0, abs=0.01)}
 
 
+def two_tone_file(path, gain_low, gain_high, low=1e3, high=5e3, amplitude=25e-6, t_stop=3e-3):
+    t, chop, ripple = recording(t_stop)
+    tone_low = amplitude * np.sin(2 * np.pi * low * t + 0.3)
+    tone_high = amplitude * np.sin(2 * np.pi * high * t - 1.1)
+    vin = 1e-3 + tone_low + tone_high
+    vout = 0.02 + gain_low * tone_low + gain_high * tone_high + 2.0 * t + ripple
+    return write_table(path, t, chop=chop, vin=vin, vout=vout)
+
+
 def test_passband(tmp_path, monkeypatch, capsys):
-    tone_file(tmp_path / "pass1k.txt", 100.0)
-    tone_file(tmp_path / "pass5k.txt", 10 ** (38.8 / 20), freq=5e3)
-    figures = run(tmp_path, monkeypatch, capsys, "passband", "--low", "pass1k.txt",
-                  "--high", "pass5k.txt", "--from", 0.5e-3, "--to", 2.5e-3)
+    two_tone_file(tmp_path / "pass.txt", 100.0, 10 ** (38.8 / 20))
+    figures = run(tmp_path, monkeypatch, capsys, "passband", "--file", "pass.txt",
+                  "--from", 0.5e-3, "--to", 2.5e-3)
     assert figures["gain1k_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["gain5k_db"] == pytest.approx(38.8, abs=0.01)
     assert figures["droop_db"] == pytest.approx(1.2, abs=0.01)
 
-    # files the other way round give the wrong tones and fail
-    err = fails(tmp_path, monkeypatch, capsys, "passband", "--low", "pass5k.txt",
-                "--high", "pass1k.txt", "--from", 0.5e-3, "--to", 2.5e-3)
-    assert "no clean tone" in err
+    # a rising response gives a negative droop
+    two_tone_file(tmp_path / "rising.txt", 10 ** (38.8 / 20), 100.0)
+    figures = run(tmp_path, monkeypatch, capsys, "passband", "--file", "rising.txt",
+                  "--from", 0.5e-3, "--to", 2.5e-3)
+    assert figures["droop_db"] == pytest.approx(-1.2, abs=0.01)
+
+    # a single tone at 1 kHz leaves no 5 kHz tone to measure
+    tone_file(tmp_path / "single.txt", 100.0)
+    err = fails(tmp_path, monkeypatch, capsys, "passband", "--file", "single.txt",
+                "--from", 0.5e-3, "--to", 2.5e-3)
+    assert "tone" in err
+    err = fails(tmp_path, monkeypatch, capsys, "passband", "--file", "missing.txt",
+                "--from", 0.5e-3, "--to", 2.5e-3)
+    assert "no such file" in err
+
+
+def cmrr_file(path, gain_dm, gain_cm, dm_freq=2e3, cm_freq=1e3, t_stop=3e-3):
+    t, chop, ripple = recording(t_stop)
+    vin = 50e-6 * np.sin(2 * np.pi * dm_freq * t + 0.3)
+    vcmin = 0.4 + 5e-3 * np.sin(2 * np.pi * cm_freq * t - 0.7)
+    vout = 0.02 + gain_dm * vin + gain_cm * (vcmin - 0.4) + 2.0 * t + ripple
+    return write_table(path, t, chop=chop, vin=vin, vcmin=vcmin, vout=vout)
 
 
 def test_cmrr(tmp_path, monkeypatch, capsys):
-    tone_file(tmp_path / "dm.txt", 100.0)
-    tone_file(tmp_path / "cm.txt", 1e-3, amplitude=10e-3, input_name="vcmin")
-    figures = run(tmp_path, monkeypatch, capsys, "cmrr", "--dm", "dm.txt", "--cm", "cm.txt",
-                  "--freq", 1000, "--from", 0.5e-3, "--to", 2.5e-3)
+    cmrr_file(tmp_path / "cmrr.txt", 100.0, 1e-3)
+    arguments = ("--freq", 1000, "--dm-freq", 2000, "--from", 0.5e-3, "--to", 2.5e-3)
+    figures = run(tmp_path, monkeypatch, capsys, "cmrr", "--file", "cmrr.txt", *arguments)
     assert figures["gain_dm_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["gain_cm_db"] == pytest.approx(-60.0, abs=0.01)
     assert figures["cmrr_db"] == pytest.approx(100.0, abs=0.02)
+
+    # the tones the other way round find no tone at the input
+    err = fails(tmp_path, monkeypatch, capsys, "cmrr", "--file", "cmrr.txt", "--freq", 2000,
+                "--dm-freq", 1000, "--from", 0.5e-3, "--to", 2.5e-3)
+    assert "no clean tone" in err
+
+    err = fails(tmp_path, monkeypatch, capsys, "cmrr", "--file", "cmrr.txt", "--freq", 1000,
+                "--dm-freq", 1000, "--from", 0.5e-3, "--to", 2.5e-3)
+    assert "must differ" in err
+    err = fails(tmp_path, monkeypatch, capsys, "cmrr", "--file", "missing.txt", *arguments)
+    assert "no such file" in err
 
 
 def test_function_needs_ready_over_the_window(tmp_path, monkeypatch, capsys):
