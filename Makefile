@@ -21,10 +21,10 @@ $(SEQUENCER)/sequencer.cdl: $(SEQUENCER)/sequencer.v flow/sequencer_cdl.tcl
 	OUT=$(SEQUENCER) openroad -exit -no_init -no_splash -threads 1 \
 	  -log $(SEQUENCER)/openroad.log flow/sequencer_cdl.tcl > /dev/null
 
-$(SEQUENCER)/sequencer.spice: $(SEQUENCER)/sequencer.cdl flow/cdl_to_spice.py
+$(SEQUENCER)/sequencer.spice: $(SEQUENCER)/sequencer.cdl flow/cdl_to_spice.py Makefile
 	python3 flow/cdl_to_spice.py $< $@ --cell sequencer \
 	  --masters $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
-	  --ports vdd vss chop enable bias_en rst ready --supply VDD=vdd --supply VSS=vss \
+	  --ports vdd_seq vss chop enable bias_en rst ready --supply VDD=vdd_seq --supply VSS=vss \
 	  --source rtl/sequencer.sv --command "make sequencer"
 
 # GENERATED NETLISTS

@@ -1,0 +1,72 @@
+.subckt seqpower vdd vss enable chop bias_en rst ready vdd_seq seq_chop seq_enable
++ seq_bias_en seq_rst seq_ready
+
+* ENABLE INVERTER
+xenb_n enb enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep, short NMOS leaks least
+xenb_p enb enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the header and clamp gates
+
+* HEADER AND CLAMP
+* L = 0.5u, since an off PMOS at L = 0.13u leaks 2.5 nA/um at fast_1p32V_70C against 0.14 nA/um
+xheader vdd_seq enb vdd vdd sg13_lv_pmos w=4u l=0.5u $ 2.1 kOhm at slow_1p08V_0C, 0.6 nA off at fast_1p32V_70C
+xclamp vdd_seq enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the cut rail at vss asleep
+* PMOS capacitors: a thin-oxide NMOS of the same area leaks nine times more through its gate
+xdecap1 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ 0.25 pF each, carries a clock edge
+xdecap2 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+xdecap3 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+xdecap4 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+xdecap5 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+xdecap6 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+xdecap7 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+xdecap8 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
+
+* RESET HOLD
+* awake rises only once enable is high and the cut rail has passed the detector's threshold,
+* so the flip-flops come out of reset on a settled supply
+xdet_p rail_low vdd_seq vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ strong side sets a high threshold
+xdet_n rail_low vdd_seq vss vss sg13_lv_nmos w=0.15u l=0.13u $ off asleep, minimum
+xawake_p1 awake_mid enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ stacked pair, off asleep
+xawake_p2 awake rail_low awake_mid vdd sg13_lv_pmos w=1u l=0.13u $ as xawake_p1
+xawake_n1 awake enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xawake_n2 awake rail_low vss vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xawakeb_n awake_n awake vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep, short NMOS
+xawakeb_p awake_n awake vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xreset_n seq_enable awake_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xreset_p seq_enable awake_n vdd vdd sg13_lv_pmos w=1u l=0.5u $ off asleep, long PMOS leaks less; drives eight RESET_B pins
+
+* CHOP GATE
+xchop_p1 chop_nand chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xchop_p2 chop_nand enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xchop_n1 chop_nand enable chop_mid vss sg13_lv_nmos w=0.6u l=0.13u $ off asleep
+xchop_n2 chop_mid chop vss vss sg13_lv_nmos w=0.6u l=0.13u $ toggles with chop
+xchopb_n chop_enabled chop_nand vss vss sg13_lv_nmos w=0.5u l=0.13u $ on asleep
+xchopb_p chop_enabled chop_nand vdd vdd sg13_lv_pmos w=1u l=0.5u $ off asleep, long PMOS
+
+* CLOCK GATE
+* the clock stops after the edge that raises ready and runs again once reset clears ready
+xstop_n seq_run seq_ready vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+xstop_p seq_run seq_ready vdd_seq vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
+xicg seq_chop chop_enabled seq_run vdd_seq vss sg13g2_lgcp_1
+
+* OUTPUT HOLDS
+* rst is high, bias_en and ready low, whenever awake is low
+xrst_p1 rst_mid awake_n vdd vdd sg13_lv_pmos w=1u l=0.5u $ off asleep, long PMOS
+xrst_p2 rst_nor seq_rst rst_mid vdd sg13_lv_pmos w=1u l=0.13u $ on asleep
+xrst_n1 rst_nor awake_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xrst_n2 rst_nor seq_rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
+xrstb_n rst rst_nor vss vss sg13_lv_nmos w=0.5u l=0.13u $ off asleep, drives four reset gates
+xrstb_p rst rst_nor vdd vdd sg13_lv_pmos w=1u l=0.13u $ on asleep
+
+xbias_p1 bias_nand awake vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xbias_p2 bias_nand seq_bias_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xbias_n1 bias_nand awake bias_mid vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
+xbias_n2 bias_mid seq_bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
+xbiasb_n bias_en bias_nand vss vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xbiasb_p bias_en bias_nand vdd vdd sg13_lv_pmos w=1u l=0.5u $ off asleep, long PMOS
+
+xready_p1 ready_nand awake vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xready_p2 ready_nand seq_ready vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xready_n1 ready_nand awake ready_mid vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
+xready_n2 ready_mid seq_ready vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
+xreadyb_n ready ready_nand vss vss sg13_lv_nmos w=0.5u l=0.13u $ on asleep
+xreadyb_p ready ready_nand vdd vdd sg13_lv_pmos w=2u l=0.5u $ off asleep, long PMOS; drives the pin
+.ends seqpower
