@@ -68,18 +68,53 @@ def ripple(options):
     return {"ripple_mvpp": measure.ripple_mvpp(data["time"], data["vout"], edges)}
 
 
-def startup(options):
-    data = load(options.file, ("time", "chop", "enable", "ready", "vout"))
+READY_LAG = 0.25  # of a chop period, from the counted edge to ready
+
+
+def counted_ready(data, ready_edge):
+    """Times of enable and ready, checked against the chop edge that must raise ready."""
+    if ready_edge < 1:
+        raise ValueError(f"--ready-edge must be at least 1, got {ready_edge}")
     t = data["time"]
     level = logic_level(data["enable"], "enable")
     try:
         enabled = measure.crossing_time(t, data["enable"], level)
     except ValueError:
         raise ValueError("enable never rises") from None
+    if np.interp(enabled, t, data["ready"]) >= level:
+        raise ValueError(f"ready is already high when enable rises at {enabled:.6g} s")
     try:
         ready = measure.crossing_time(t, data["ready"], level, after=enabled)
     except ValueError:
         raise ValueError(f"ready never rises after enable at {enabled:.6g} s") from None
+
+    # Ready is clocked by a rising chop edge, so it must follow the counted edge closely.
+    edges = measure.chop_edges(t, data["chop"], logic_level(data["chop"], "chop"))
+    edges = edges[edges > enabled]
+    if len(edges) < max(ready_edge, 2):
+        raise ValueError(f"only {len(edges)} rising chop edges after enable at {enabled:.6g} s")
+    period = float(np.median(np.diff(edges)))
+    counted = edges[ready_edge - 1]
+    if not counted <= ready <= counted + READY_LAG * period:
+        after = int(np.count_nonzero(edges <= ready))
+        raise ValueError(
+            f"ready rises at {ready:.6g} s, after rising chop edge {after} from enable, "
+            f"not on edge {ready_edge} at {counted:.6g} s")
+    return enabled, ready
+
+
+def high_over(data, name, t_start, t_stop, level):
+    t, values = data["time"], data[name]
+    inside = (t > t_start) & (t < t_stop)
+    bounds = np.interp([t_start, t_stop], t, values)
+    return not (np.any(values[inside] < level) or np.any(bounds < level))
+
+
+def startup(options):
+    data = load(options.file, ("time", "chop", "enable", "ready", "vout"))
+    t = data["time"]
+    level = logic_level(data["enable"], "enable")
+    enabled, ready = counted_ready(data, options.ready_edge)
     if not options.settle_at > 0:
         raise ValueError(f"--settle-at must be positive, got {options.settle_at}")
     settle_end = enabled + options.settle_at
@@ -112,24 +147,22 @@ def startup(options):
 
 
 def function(options):
-    data = load(options.file, ("time", "chop", "vin", "vout", "ready"))
-    t, ready = data["time"], data["ready"]
+    data = load(options.file, ("time", "chop", "enable", "vin", "vout", "ready"))
+    t = data["time"]
     if options.t_start < t[0] or options.t_stop > t[-1]:
         raise ValueError(
             f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
             f"{t[0]:.6g} to {t[-1]:.6g} s")
-    level = logic_level(data["chop"], "chop")
-    inside = (t > options.t_start) & (t < options.t_stop)
-    bounds = np.interp([options.t_start, options.t_stop], t, ready)
-    if np.any(ready[inside] < level) or np.any(bounds < level):
+    counted_ready(data, options.ready_edge)
+    if not high_over(data, "ready", options.t_start, options.t_stop,
+                     logic_level(data["chop"], "chop")):
         raise ValueError(
             f"ready is not high over the whole window {options.t_start:.6g} "
             f"to {options.t_stop:.6g} s")
     return {"gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop)}
 
 
-def supply_current(options):
-    data = load(options.file, ("time", "chop", "idd"))
+def supply_current(data, options):
     edges = window_edges(data, options.t_start, options.t_stop)
     current = measure.mean_over_periods(data["time"], data["idd"], edges)
     if not current > 0:
@@ -141,12 +174,25 @@ def supply_current(options):
 def power(options):
     if not options.vdd > 0:
         raise ValueError(f"vdd must be positive, got {options.vdd}")
-    current = supply_current(options)
+    data = load(options.file, ("time", "chop", "enable", "ready", "idd"))
+    counted_ready(data, options.ready_edge)
+    if not high_over(data, "ready", options.t_start, options.t_stop,
+                     logic_level(data["chop"], "chop")):
+        raise ValueError(
+            f"ready is not high over the whole window {options.t_start:.6g} "
+            f"to {options.t_stop:.6g} s")
+    current = supply_current(data, options)
     return {"power_uw": options.vdd * current * 1e6, "idd_ua": current * 1e6}
 
 
 def powerdown(options):
-    return {"idd_na": supply_current(options) * 1e9}
+    data = load(options.file, ("time", "chop", "ready", "idd"))
+    current = supply_current(data, options)
+    level = logic_level(data["chop"], "chop")
+    t, ready = data["time"], data["ready"]
+    if np.any(ready[(t >= options.t_start) & (t <= options.t_stop)] >= level):
+        raise ValueError("ready goes high while enable is low")
+    return {"idd_na": current * 1e9}
 
 
 def cmrr(options):
@@ -190,10 +236,14 @@ def parser():
     bench("gain", gain, tone=True)
     bench("passband", passband, files=("low", "high"))
     bench("ripple", ripple)
-    bench("startup", startup, window=False).add_argument(
-        "--settle-at", dest="settle_at", type=number, required=True)
-    bench("function", function, tone=True)
-    bench("power", power).add_argument("--vdd", type=number, required=True)
+    command = bench("startup", startup, window=False)
+    command.add_argument("--settle-at", dest="settle_at", type=number, required=True)
+    command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
+    bench("function", function, tone=True).add_argument(
+        "--ready-edge", dest="ready_edge", type=int, required=True)
+    command = bench("power", power)
+    command.add_argument("--vdd", type=number, required=True)
+    command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
     bench("powerdown", powerdown)
     bench("cmrr", cmrr, files=("dm", "cm"), tone=True)
 

@@ -116,24 +116,6 @@ def test_cmrr(tmp_path, monkeypatch, capsys):
     assert figures["cmrr_db"] == pytest.approx(100.0, abs=0.02)
 
 
-def test_function_needs_ready_over_the_window(tmp_path, monkeypatch, capsys):
-    tone_file(tmp_path / "function.txt", 100.0, ready=lambda t: logic_step(t, 0.4e-3))
-    figures = run(tmp_path, monkeypatch, capsys, "function", "--file", "function.txt",
-                  "--freq", 1000, "--from", 0.5e-3, "--to", 2.5e-3)
-    assert figures == {"gain_db": pytest.approx(40.0, abs=0.01)}
-
-    tone_file(tmp_path / "late.txt", 100.0, ready=lambda t: logic_step(t, 0.6e-3))
-    err = fails(tmp_path, monkeypatch, capsys, "function", "--file", "late.txt",
-                "--freq", 1000, "--from", 0.5e-3, "--to", 2.5e-3)
-    assert "ready is not high" in err
-
-    dropping = lambda t: logic_step(t, 0.4e-3) - logic_step(t, 2.0e-3)  # noqa: E731
-    tone_file(tmp_path / "drop.txt", 100.0, ready=dropping)
-    err = fails(tmp_path, monkeypatch, capsys, "function", "--file", "drop.txt",
-                "--freq", 1000, "--from", 0.5e-3, "--to", 2.5e-3)
-    assert "ready is not high" in err
-
-
 # RIPPLE
 
 def ripple_file(path, spike_at, invert=False):
@@ -161,18 +143,23 @@ def test_ripple_follows_chop_polarity(tmp_path, monkeypatch, capsys):
     assert run(tmp_path, monkeypatch, capsys, *arguments)["ripple_mvpp"] == pytest.approx(175.0)
 
 
-# START-UP
+# START-UP AND READY
 
 ENABLE_AT = 103.3e-6
-READY_AT = ENABLE_AT + 360e-6
+READY_EDGE = 18
+# the 18th rising chop edge after enable is at 445 us; ready follows it by 20 ns
+READY_AT = PHASE + PERIOD * (math.ceil((ENABLE_AT - PHASE) / PERIOD) + READY_EDGE - 1) + 20e-9
 FINAL, STEP, TAU = 0.010, -0.040, 30e-6
 
 
-def startup_file(path, t_stop=2.15e-3, invert=False, swap=False, ready_at=READY_AT, drop_at=1.0):
-    t, chop, ripple = recording(t_stop, invert=invert, ripple=0.05,
-                                extra=(np.array([ENABLE_AT, ready_at]),))
-    enable = logic_step(t, ENABLE_AT)
+def startup_file(path, t_stop=2.15e-3, invert=False, swap=False, ready_at=READY_AT, drop_at=1.0,
+                 enable_at=ENABLE_AT, early=None):
+    marks = [m for m in (enable_at, ready_at, early) if m is not None]
+    t, chop, ripple = recording(t_stop, invert=invert, ripple=0.05, extra=(np.array(marks),))
+    enable = logic_step(t, enable_at)
     ready = logic_step(t, ready_at) - logic_step(t, drop_at)
+    if early is not None:
+        ready = ready + logic_step(t, early) - logic_step(t, early + 1e-6)
     vout = FINAL + STEP * np.exp(-np.clip(t - READY_AT, 0, None) / TAU) + ripple
     if swap:
         enable, ready = ready, enable
@@ -185,13 +172,14 @@ def exponential_average(start):
     return FINAL + STEP * TAU / PERIOD * decay
 
 
-STARTUP = ("startup", "--file", "startup.txt", "--settle-at", 2.0e-3)
+STARTUP = ("startup", "--file", "startup.txt", "--settle-at", 2.0e-3, "--ready-edge", READY_EDGE)
 
 
 def test_startup(tmp_path, monkeypatch, capsys):
     startup_file(tmp_path / "startup.txt")
     figures = run(tmp_path, monkeypatch, capsys, *STARTUP)
-    assert figures["ready_us"] == pytest.approx(360.0, abs=1e-3)
+    assert READY_AT == pytest.approx(445.02e-6)
+    assert figures["ready_us"] == pytest.approx(341.72, abs=1e-3)
 
     # first period from the edge at 465 us, last one ending at 2085 us
     first = PHASE + PERIOD * math.ceil((READY_AT - PHASE) / PERIOD)
@@ -202,16 +190,18 @@ def test_startup(tmp_path, monkeypatch, capsys):
 
 
 def test_startup_follows_chop_polarity(tmp_path, monkeypatch, capsys):
-    startup_file(tmp_path / "startup.txt", invert=True)
-    figures = run(tmp_path, monkeypatch, capsys, *STARTUP)
-    expected = abs(exponential_average(475e-6) - exponential_average(2075e-6)) * 1e3
+    # inverted chop rises half a period later, so ready must come on the 17th edge at 435 us
+    ready_at = READY_AT - PERIOD / 2
+    startup_file(tmp_path / "startup.txt", invert=True, ready_at=ready_at)
+    figures = run(tmp_path, monkeypatch, capsys, *STARTUP[:-1], READY_EDGE - 1)
+    expected = abs(exponential_average(455e-6) - exponential_average(2075e-6)) * 1e3
     assert figures["settle_mv"] == pytest.approx(expected, rel=1e-4)
     upright = abs(exponential_average(465e-6) - exponential_average(2065e-6)) * 1e3
     assert abs(expected - upright) > 1
 
 
 @pytest.mark.parametrize("options, message", [
-    ({"swap": True}, "ready never rises"),
+    ({"swap": True}, "already high when enable rises"),
     ({"ready_at": 3e-3}, "ready never rises"),
     ({"t_stop": 2.05e-3}, "record ends"),
     ({"drop_at": 1.5e-3}, "ready falls"),
@@ -221,37 +211,166 @@ def test_startup_fails(tmp_path, monkeypatch, capsys, options, message):
     assert message in fails(tmp_path, monkeypatch, capsys, *STARTUP)
 
 
+@pytest.mark.parametrize("ready_at, after", [
+    (READY_AT - PERIOD, 17),          # one edge early
+    (READY_AT + PERIOD, 19),          # one edge late
+    (READY_AT + 17 * PERIOD, 35),     # twice the count
+    (READY_AT - 9 * PERIOD, 9),       # half the count
+    (READY_AT + PERIOD / 2, 18),      # on the falling edge after the counted one
+    (READY_AT - 40e-9, 17),           # just before the counted edge
+])
+def test_ready_off_the_counted_edge_fails(tmp_path, monkeypatch, capsys, ready_at, after):
+    startup_file(tmp_path / "startup.txt", ready_at=ready_at)
+    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    assert f"after rising chop edge {after} from enable, not on edge 18" in err
+
+
+def test_ready_counts_from_enable(tmp_path, monkeypatch, capsys):
+    # enable one period later leaves ready on the 17th edge
+    startup_file(tmp_path / "startup.txt", enable_at=ENABLE_AT + PERIOD)
+    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    assert "after rising chop edge 17 from enable" in err
+
+
+def test_ready_glitch_fails(tmp_path, monkeypatch, capsys):
+    # a 1 us pulse on ready at 200 us is the first rise after enable
+    startup_file(tmp_path / "startup.txt", early=200e-6)
+    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    assert "after rising chop edge 5 from enable" in err
+
+
+def test_ready_high_before_enable_fails(tmp_path, monkeypatch, capsys):
+    startup_file(tmp_path / "startup.txt", ready_at=50e-6)
+    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    assert "already high when enable rises" in err
+
+
+@pytest.mark.parametrize("edge", ["0", "-3", "1.5", "x"])
+def test_ready_edge_must_be_a_count(tmp_path, monkeypatch, capsys, edge):
+    startup_file(tmp_path / "startup.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if edge in ("0", "-3"):
+        err = fails(tmp_path, monkeypatch, capsys, *STARTUP[:-1], edge)
+        assert "at least 1" in err
+    else:
+        with pytest.raises(SystemExit):
+            post.main([str(a) for a in STARTUP[:-1]] + [edge])
+        assert capsys.readouterr().out == ""
+
+
+def test_startup_without_enable_column_fails(tmp_path):
+    t, chop, ripple = recording(2.15e-3)
+    write_table(tmp_path / "startup.txt", t, chop=chop, ready=logic_step(t, READY_AT), vout=ripple)
+    result = script(tmp_path, *STARTUP)
+    assert result.returncode != 0 and "no column enable" in result.stderr
+    assert result.stdout == ""
+
+
+# MAIN FUNCTION
+
+FUNCTION = ("function", "--file", "function.txt", "--freq", 1000, "--from", 0.5e-3,
+            "--to", 2.5e-3, "--ready-edge", READY_EDGE)
+
+
+def function_file(path, ready=lambda t: logic_step(t, READY_AT)):
+    """A 1 kHz tone amplified by 100, with enable and ready on the grid's own points."""
+    marks = np.array([ENABLE_AT, READY_AT, 1.0e-3, 1.001e-3, 2.0e-3])
+    t, chop, ripple = recording(3e-3, extra=(marks,))
+    vin = 1e-3 + 50e-6 * np.sin(2 * np.pi * 1e3 * t + 0.3)
+    vout = 0.02 + 100.0 * vin + 2.0 * t + ripple
+    return write_table(path, t, chop=chop, enable=logic_step(t, ENABLE_AT), vin=vin, vout=vout,
+                       ready=ready(t))
+
+
+def test_function(tmp_path, monkeypatch, capsys):
+    function_file(tmp_path / "function.txt")
+    figures = run(tmp_path, monkeypatch, capsys, *FUNCTION)
+    assert figures == {"gain_db": pytest.approx(40.0, abs=0.01)}
+
+
+@pytest.mark.parametrize("ready, message", [
+    (lambda t: logic_step(t, 0.6e-3), "not on edge 18"),
+    (lambda t: logic_step(t, READY_AT) - logic_step(t, 2.0e-3), "ready is not high"),
+    (lambda t: logic_step(t, READY_AT) - logic_step(t, 1.0e-3) + logic_step(t, 1.001e-3),
+     "ready is not high"),
+])
+def test_function_needs_counted_ready_over_the_window(tmp_path, monkeypatch, capsys, ready,
+                                                      message):
+    function_file(tmp_path / "function.txt", ready=ready)
+    assert message in fails(tmp_path, monkeypatch, capsys, *FUNCTION)
+
+
+def test_function_window_after_ready(tmp_path, monkeypatch, capsys):
+    # ready on its edge at 445 us, but the window opens before it
+    function_file(tmp_path / "function.txt")
+    arguments = list(FUNCTION)
+    arguments[arguments.index("--from") + 1] = 0.4e-3
+    assert "ready is not high" in fails(tmp_path, monkeypatch, capsys, *arguments)
+
+
 # SUPPLY CURRENT
 
-def current_file(path, base, charge, sign=1.0):
+def current_file(path, base, charge, sign=1.0, ready_at=READY_AT, enable_at=ENABLE_AT,
+                 asleep=False):
     """base plus a 2 us triangle pulse of the given charge after every chop edge."""
     pulse = np.concatenate([[e, e + 1e-6, e + 2e-6] for e in PHASE + PERIOD * np.arange(30)])
-    t, chop, _ = recording(0.6e-3, extra=(pulse,))
+    t, chop, _ = recording(0.6e-3, extra=(pulse, np.array([enable_at, ready_at])))
     levels = np.tile([0.0, charge / 1e-6, 0.0], 30)
     idd = sign * (base + np.interp(t, pulse, levels, left=0, right=0))
-    return write_table(path, t, chop=chop, idd=idd)
+    if asleep:
+        return write_table(path, t, chop=chop, ready=logic_step(t, ready_at), idd=idd)
+    return write_table(path, t, chop=chop, enable=logic_step(t, enable_at),
+                       ready=logic_step(t, ready_at), idd=idd)
+
+
+POWER = ("power", "--file", "power.txt", "--vdd", 1.2, "--from", 0.46e-3, "--to", 0.58e-3,
+         "--ready-edge", READY_EDGE)
+POWERDOWN = ("powerdown", "--file", "pd.txt", "--from", 0.1e-3, "--to", 0.5e-3)
 
 
 def test_power(tmp_path, monkeypatch, capsys):
     current_file(tmp_path / "power.txt", 20e-6, 100e-12)
-    figures = run(tmp_path, monkeypatch, capsys, "power", "--file", "power.txt", "--vdd", 1.2,
-                  "--from", 0.1e-3, "--to", 0.5e-3)
+    figures = run(tmp_path, monkeypatch, capsys, *POWER)
     assert figures["idd_ua"] == pytest.approx(25.0, rel=1e-6)
     assert figures["power_uw"] == pytest.approx(30.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("options, message", [
+    ({"ready_at": READY_AT + PERIOD}, "not on edge 18"),
+    ({"ready_at": READY_AT - 2 * PERIOD}, "not on edge 18"),
+    ({"enable_at": 0.2e-3}, "not on edge 18"),
+    ({"ready_at": 1.0}, "ready never rises"),
+])
+def test_power_needs_counted_ready(tmp_path, monkeypatch, capsys, options, message):
+    current_file(tmp_path / "power.txt", 20e-6, 100e-12, **options)
+    assert message in fails(tmp_path, monkeypatch, capsys, *POWER)
+
+
+def test_power_window_before_ready_fails(tmp_path, monkeypatch, capsys):
+    current_file(tmp_path / "power.txt", 20e-6, 100e-12)
+    arguments = list(POWER)
+    arguments[arguments.index("--from") + 1] = 0.3e-3
+    assert "ready is not high" in fails(tmp_path, monkeypatch, capsys, *arguments)
+
+
 def test_powerdown(tmp_path, monkeypatch, capsys):
-    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12)
-    figures = run(tmp_path, monkeypatch, capsys, "powerdown", "--file", "pd.txt",
-                  "--from", 0.1e-3, "--to", 0.5e-3)
+    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, ready_at=1.0, asleep=True)
+    figures = run(tmp_path, monkeypatch, capsys, *POWERDOWN)
     assert figures == {"idd_na": pytest.approx(60.0, rel=1e-6)}
+
+
+@pytest.mark.parametrize("ready_at", [0.3e-3, 0.0])
+def test_powerdown_needs_ready_low(tmp_path, monkeypatch, capsys, ready_at):
+    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, ready_at=ready_at, asleep=True)
+    assert "ready goes high" in fails(tmp_path, monkeypatch, capsys, *POWERDOWN)
 
 
 def test_current_sign(tmp_path, monkeypatch, capsys):
     current_file(tmp_path / "power.txt", 20e-6, 100e-12, sign=-1.0)
-    err = fails(tmp_path, monkeypatch, capsys, "power", "--file", "power.txt", "--vdd", 1.2,
-                "--from", 0.1e-3, "--to", 0.5e-3)
+    err = fails(tmp_path, monkeypatch, capsys, *POWER)
     assert "positive into the circuit" in err
+    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, sign=-1.0, ready_at=1.0, asleep=True)
+    assert "positive into the circuit" in fails(tmp_path, monkeypatch, capsys, *POWERDOWN)
 
 
 # NOISE
