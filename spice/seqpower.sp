@@ -8,7 +8,7 @@ xenb_p enb enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the header and clam
 * HEADER AND CLAMP
 * L = 0.5u, since an off PMOS at L = 0.13u leaks 2.5 nA/um at fast_1p32V_70C against 0.14 nA/um
 xheader vdd_seq enb vdd vdd sg13_lv_pmos w=4u l=0.5u $ 2.1 kOhm at slow_1p08V_0C, 0.6 nA off at fast_1p32V_70C
-xclamp vdd_seq enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the cut rail at vss asleep
+xclamp vdd_seq enb vss vss sg13_lv_nmos w=0.15u l=2u $ holds the cut rail at vss asleep; weak, so the rail falls over microseconds
 * PMOS capacitors: a thin-oxide NMOS of the same area leaks nine times more through its gate
 xdecap1 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ 0.25 pF each, carries a clock edge
 xdecap2 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
