@@ -1,27 +1,32 @@
-* Whole macro: electrode drift while asleep, enable, ready, then a 1 kHz tone
+* Whole macro: electrode drift while asleep, enable, ready, then one period of a 1 kHz tone
 .include $ROOT/build/sequencer/sequencer.spice
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
 .include $ROOT/spice/sibchopamp.sp
 
-* kit flip-flops and TOhm summing nodes together stopped the solver with "timestep too small";
-* 1e13 Ohm from every node to ground let it through, and sets a time constant of 200 s at the
-* summing nodes, far beyond this run
-.options rshunt=1e13
+* the kit flip-flops miss chop edges at reltol = 1e-3, so the run starts at 1e-4
+.options reltol=1e-4 trtol=7
 
 * SUPPLY AND CONTROLS
-vdd vdd 0 {vdd}
-venable enabler 0 pwl(0 0 160u 0 160.005u {vdd})
-* kit buffers drive the pins: a real CMOS source with real edges
-xdrv_enable enable enabler vdd 0 sg13g2_buf_2
-vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
-xdrv_chop chop chopr vdd 0 sg13g2_buf_2
+* The supply ramps up with every node at zero, so the macro powers up asleep: ngspice finds no
+* operating point of the sleeping macro at slow_1p08V_0C.
+vdd vdd 0 pwl(0 0 1u {vdd})
+vbench vbench 0 pwl(0 0 1u {vdd})
+* Kit buffers drive the pins from PWL sources whose 0.5 ns edges are cut into five segments
+* and followed by extra breakpoints: a pulse source, slower edges and single-segment edges all
+* stopped ngspice with "timestep too small" at some corner.
+venable enabler 0 pwl(0 0 25u 0 25.0001u {0.2*vdd} 25.0002u {0.4*vdd} 25.0003u {0.6*vdd}
++ 25.0004u {0.8*vdd} 25.0005u {vdd} 25.0015u {vdd} 25.0025u {vdd} 25.0045u {vdd} 25.0085u {vdd}
++ 25.0165u {vdd} 25.0325u {vdd})
+xdrv_enable enable enabler vbench 0 sg13g2_buf_2
+.include $ROOT/benches/chop.sp
+xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 
 * ELECTRODES
-* +50 mV of drift on inp between 50 and 150 us, before enable; the tone starts at 550 us
-vdrift dp 0 pwl(0 0 50u 0 150u 50m)
-vsp sp dp sin(0 25u 1k 550u)
-vsn sn 0 sin(0 -25u 1k 550u)
+* +50 mV of drift on inp from 2 to 7 us, settled through the electrode before enable at 25 us
+vdrift dp 0 pwl(0 0 2u 0 7u 50m)
+vsp sp dp sin(0 25u 1k 0)
+vsn sn 0 sin(0 -25u 1k 0)
 rep sp ep 10k
 cep ep inp 8.2n
 ren sn en 10k
@@ -35,18 +40,25 @@ rready ready 0 1g
 
 xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
 
+.save v(enable) v(inp) v(inn) v(outp) v(outn) v(chop) v(ready)
+.tran 1n 1.4m 0 200n
+
 .control
-save v(inp) v(inn) v(outp) v(outn) v(chop) v(ready)
-* every node starts at zero: the channel powers up asleep, since the operating point of the
-* sleeping macro does not converge at slow_1p08V_0C
-tran 1n 1.62m 0 200n uic
+* Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
+* then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
+stop when time > 380u
+run
+option reltol=1e-3
+delete all
+resume
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 let chop = v(chop)
+let enable = v(enable)
 let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata function.txt chop vin vout ready
+wrdata function.txt chop enable vin vout ready
 .endc
 .end

@@ -6,10 +6,14 @@
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-venable enable 0 0
-vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
-rchop chopr chop 100
-cchop chop 0 20f
+* the bench buffers have their own supply, so that i(vdd) is the macro's current alone
+vbench vbench 0 {vdd}
+* Kit buffers drive the pins from PWL sources with 0.5 ns edges and extra breakpoints after
+* each edge. A pulse source and slower edges stopped ngspice with "timestep too small".
+venable enabler 0 0
+xdrv_enable enable enabler vbench 0 sg13g2_buf_2
+.include $ROOT/benches/chop.sp
+xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 
 * ELECTRODES
 vsp sp 0 0
@@ -26,14 +30,17 @@ rready ready 0 1g
 
 xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
 
+.save i(vdd) v(chop) v(ready)
+.tran 50n 310u 0 200n
+
 .control
-save i(vdd) v(chop)
-tran 50n 400u 0 200n
+run
 let idd = -i(vdd)
 let chop = v(chop)
+let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata pd.txt chop idd
+wrdata pd.txt chop idd ready
 .endc
 .end
