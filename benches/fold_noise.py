@@ -1,5 +1,6 @@
 import math
 import os
+import re
 
 import numpy as np
 
@@ -9,7 +10,18 @@ BAND_HZ = (10.0, 5000.0)
 GRID_POINTS = 1000
 LEAST_HARMONIC = 5
 BOLTZMANN = 1.380649e-23
-PARAMETERS = ("cg_f", "cin_f", "fchop_hz", "temp_c", "rsw_meas_ohm")
+ELECTRON = 1.602176634e-19
+INPUT_UNITS = 100  # unit capacitors of Cin for the one of Cf
+SHARE_FIGURES = 3
+# The closed-loop operating point is solved to 10 mV and 1 pA, so the channel's own stack, whose
+# middle node floats on its junctions, reads its current within about 20%; its copy is solved in full.
+COPY_TOLERANCE = 0.3
+PARAMETERS = (
+    "fchop_hz", "temp_c", "cin_f", "ctot1_f", "ctot2_f", "con_f", "coff_f",
+    "drive_v", "iplus_a", "iminus_a",
+    "sump_v", "sumn_v", "outp_v", "outn_v", "stackp_a", "stackn_a", "compp_a", "compn_a",
+    "copyp_a", "copyn_a", "tail_vds_v", "tail_vdss_v",
+)
 
 
 # SPECTRA
@@ -119,6 +131,155 @@ def unfolded_rms(freq, inoise):
     return band_rms(f, log_interp(freq, inoise ** 2, f))
 
 
+# RAW FILES
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file holding one real plot."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        content = handle.read()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = content[:marker].decode("latin-1").split("\n")
+
+    fields = {}
+    for line in header:
+        key, colon, value = line.partition(":")
+        if colon and not line.startswith("\t"):
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {fields.get('Flags')!r}, a real plot is needed")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        first = header.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: header lacks the variable or point count") from None
+
+    names = []
+    for number, line in enumerate(header[first:first + count]):
+        parts = line.split("\t")
+        if len(parts) < 3 or parts[1] != str(number):
+            raise ValueError(f"{path}: variable {number} is garbled ({line!r})")
+        names.append(parts[2])
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed of {count}")
+
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise ValueError(
+            f"{path}: {len(data)} bytes of data, {8 * count * points} expected "
+            f"for {points} points of {count} variables")
+    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    return names, values
+
+
+def device_name(vector):
+    """Instance path of a noise vector, onoise_n.xch.xota.xin1.nsg13_lv_pmos -> xch.xota.xin1."""
+    name = vector[len("onoise_"):]
+    if name.startswith("n."):
+        name = name[2:]
+    path = name.split(".")
+    return ".".join(path[:-1]) if len(path) > 1 else name
+
+
+def device_spectra(path):
+    """Frequency, input noise, output noise and each device's output noise of a noise raw file.
+
+    Each device has one vector onoise_DEVICE, and one more for each of its generators
+    (onoise_DEVICE_GENERATOR); the device totals are the vectors that extend no other one.
+    """
+    names, values = read_raw(path)
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in names:
+            raise ValueError(f"{path}: no vector {needed}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    column = {name: index for index, name in enumerate(names)}
+
+    vectors = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(vectors)
+    devices = {}
+    for name in vectors:
+        parents = [name[:cut] for cut in (match.start() for match in re.finditer("_", name))]
+        if any(parent in known for parent in parents[1:]):
+            continue
+        device = device_name(name)
+        if device in devices:
+            raise ValueError(f"{path}: device {device} appears twice")
+        devices[device] = values[:, column[name]]
+    if not devices:
+        raise ValueError(f"{path}: no device noise; was pts_per_summary given?")
+
+    output = values[:, column["onoise_spectrum"]]
+    total = np.sqrt(sum(spectrum ** 2 for spectrum in devices.values()))
+    mismatch = np.max(np.abs(total - output) / np.maximum(output, 1e-300))
+    if mismatch > 1e-3:
+        raise ValueError(
+            f"{path}: the devices' noise adds up to the output noise only within {mismatch:.3g}")
+    return values[:, column["frequency"]], values[:, column["inoise_spectrum"]], output, devices
+
+
+# AMPLIFIER PART
+
+def group_name(device):
+    """Matched halves share a group: xch.xota.xin1 and xch.xota.xin2 are xch.xota.xin."""
+    return re.sub(r"\d+$", "", device)
+
+
+def figure_name(group):
+    return "amp_" + re.sub(r"\W+", "_", group) + "_uvrms"
+
+
+def amplifier_part(path, noise_gain, fchop):
+    """Folded input-referred rms of a held-phase noise run, in all and by device.
+
+    The input source moves each summing node by 1 V in opposite directions, so the
+    differential input noise is twice inoise_spectrum, times the noise gain.
+    """
+    frequency, inoise, onoise, devices = device_spectra(path)
+    try:
+        referred = 2 * noise_gain * inoise
+        total = folded_rms(frequency, referred, fchop)
+        scale = referred / onoise
+        shares = {}
+        for device, spectrum in devices.items():
+            if np.any(spectrum > 0):
+                # a zero has no logarithm: it stands as a density far below any device's
+                density = np.maximum(spectrum * scale, 1e-150)
+                shares[device] = folded_rms(frequency, density, fchop)
+            else:
+                shares[device] = 0.0
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return total, shares
+
+
+def share_report(shares, total, least=1e-4):
+    """Lines of the devices' shares, largest first, and the rest summed."""
+    lines = []
+    rest = 0.0
+    for device, rms in sorted(shares.items(), key=lambda item: -item[1]):
+        fraction = (rms / total) ** 2
+        if fraction >= least:
+            lines.append(f"  {device:<32} {rms * 1e6:8.3f} uVrms {100 * fraction:6.2f}%")
+        else:
+            rest += rms ** 2
+    lines.append(f"  {'every other device':<32} {math.sqrt(rest) * 1e6:8.3f} uVrms "
+                 f"{100 * rest / total ** 2:6.2f}%")
+    return lines
+
+
+def group_shares(shares):
+    groups = {}
+    for device, rms in shares.items():
+        group = group_name(device)
+        groups[group] = groups.get(group, 0.0) + rms ** 2
+    return {group: math.sqrt(power) for group, power in groups.items()}
+
+
 # SWITCHED INPUT CAPACITANCE
 
 def switched_resistance(cg, fchop):
@@ -138,6 +299,57 @@ def switched_rms(cg, cin, fchop, temp_c):
     scale = 4 * (4 * BOLTZMANN * kelvin / resistance) / (2 * math.pi * cin) ** 2
     power = scale * (1 / BAND_HZ[0] - 1 / BAND_HZ[1])
     return resistance, math.sqrt(power)
+
+
+def measured_resistance(drive, iplus, iminus):
+    """Resistance between the summing nodes from the source current at +drive and -drive.
+
+    Each node moves by drive, so 2 * drive lies across the resistor, and the source of
+    the raised node supplies current into it: its ngspice current is the more negative.
+    """
+    if not drive > 0:
+        raise ValueError(f"drive must be positive, got {drive:.6g} V")
+    step = iminus - iplus
+    if not step > 0:
+        raise ValueError(
+            f"source current {iplus:.6g} A at +drive and {iminus:.6g} A at -drive: "
+            "it does not follow the drive")
+    return 4 * drive / step
+
+
+# CURRENTS AT THE SUMMING NODES
+
+def current_rms(power_density, cin):
+    """Input-referred rms of a white differential current noise (A^2/Hz) at the summing nodes."""
+    if not (power_density >= 0 and cin > 0):
+        raise ValueError("current noise needs a density of at least zero and a positive cin")
+    return math.sqrt(power_density / (2 * math.pi * cin) ** 2 * (1 / BAND_HZ[0] - 1 / BAND_HZ[1]))
+
+
+def current_spectrum_rms(freq, current, cin):
+    """Input-referred rms of a current noise spectrum (A/sqrt(Hz)) at the summing nodes."""
+    if not cin > 0:
+        raise ValueError("cin must be positive")
+    freq, current = _spectrum(freq, current)
+    f = band_grid()
+    return band_rms(f, log_interp(freq, current ** 2, f) / (2 * math.pi * f * cin) ** 2)
+
+
+def stack_current(magnitude, summing, output):
+    """Current into the stack from its summing node, which flows towards the lower end."""
+    return math.copysign(abs(magnitude), summing - output)
+
+
+def gross_current(leak, compensation):
+    """Sum of the DC currents that meet at a node: the compensation device's and all the rest.
+
+    The node's leakage reaches the stack as their difference, but their shot noise adds.
+    """
+    return abs(leak + compensation) + abs(compensation)
+
+
+def larger(first, second):
+    return first if abs(first) >= abs(second) else second
 
 
 # PARAMETERS
@@ -172,38 +384,93 @@ def read_params(path, names=PARAMETERS):
 # ESTIMATE
 
 def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
+    """Figures of the noise estimate and the lines of its report."""
     params = read_params(params_path)
-    for name in ("cg_f", "cin_f", "fchop_hz", "rsw_meas_ohm"):
+    for name in ("cin_f", "ctot1_f", "ctot2_f", "con_f", "fchop_hz"):
         if not params[name] > 0:
             raise ValueError(f"{params_path}: {name} must be positive, got {params[name]:.6g}")
-    fchop = params["fchop_hz"]
+    fchop, cin = params["fchop_hz"], params["cin_f"]
 
-    amp = []
-    for path in (amp1_path, amp2_path):
-        spectrum = read_table(path, ("frequency", "inoise"))
-        try:
-            amp.append(folded_rms(spectrum["frequency"], spectrum["inoise"], fchop))
-        except ValueError as error:
-            raise ValueError(f"{path}: {error}") from None
+    # amplifier
+    phases = []
+    for path, ctot in ((amp1_path, params["ctot1_f"]), (amp2_path, params["ctot2_f"])):
+        if not ctot > cin:
+            raise ValueError(
+                f"{params_path}: summing-node capacitance {ctot:.6g} F is not above Cin {cin:.6g} F")
+        phases.append(amplifier_part(path, ctot / cin, fchop))
+    worst = max(range(2), key=lambda index: phases[index][0])
+    amp, shares = phases[worst]
 
-    spectrum = read_table(pseudo_path, ("frequency", "inoise"))
+    # switched input capacitance
+    cg = params["con_f"] - params["coff_f"]
+    if not cg > 0:
+        raise ValueError(
+            f"{params_path}: gate capacitance {cg:.6g} F, the chopper closed less every switch open, "
+            "must be positive")
+    resistance, switched = switched_rms(cg, cin, fchop, params["temp_c"])
+    measured = measured_resistance(params["drive_v"], params["iplus_a"], params["iminus_a"])
+
+    # leakage
+    leaks, gross, levels = [], [], []
+    for side, summing, output in (("p", "sump_v", "outn_v"), ("n", "sumn_v", "outp_v")):
+        leak = stack_current(params[f"copy{side}_a"], params[summing], params[output])
+        own = stack_current(params[f"stack{side}_a"], params[summing], params[output])
+        if abs(own - leak) > COPY_TOLERANCE * abs(leak):
+            raise ValueError(
+                f"{params_path}: the channel's stack at summing node {side} reads {own:.6g} A against "
+                f"{leak:.6g} A in its copy, further apart than the operating point's tolerance allows")
+        leaks.append(leak)
+        gross.append(gross_current(leak, params[f"comp{side}_a"]))
+        levels.append(params[summing] - params[output])
+    leak_rms = current_rms(2 * ELECTRON * sum(gross), cin)
+
+    # pseudo-resistors
+    spectrum = read_table(pseudo_path, ("frequency", "current"))
     try:
-        pseudo = unfolded_rms(spectrum["frequency"], spectrum["inoise"])
+        pseudo = current_spectrum_rms(spectrum["frequency"], spectrum["current"], cin)
     except ValueError as error:
         raise ValueError(f"{pseudo_path}: {error}") from None
 
-    resistance, switched = switched_rms(
-        params["cg_f"], params["cin_f"], fchop, params["temp_c"])
-    total = math.sqrt(max(amp) ** 2 + pseudo ** 2 + switched ** 2)
+    # tail
+    vds, vdss = params["tail_vds_v"], params["tail_vdss_v"]
+    if not (vds > 0 and vdss > 0):
+        raise ValueError(f"{params_path}: tail vds {vds:.6g} V and vdss {vdss:.6g} V must be positive")
 
-    return {
-        "amp1_uvrms": amp[0] * 1e6,
-        "amp2_uvrms": amp[1] * 1e6,
-        "amp_uvrms": max(amp) * 1e6,
-        "pseudo_uvrms": pseudo * 1e6,
+    total = math.sqrt(amp ** 2 + switched ** 2 + leak_rms ** 2 + pseudo ** 2)
+    figures = {
+        "amp1_uvrms": phases[0][0] * 1e6,
+        "amp2_uvrms": phases[1][0] * 1e6,
+        "amp_uvrms": amp * 1e6,
+    }
+    groups = group_shares(shares)
+    for group in sorted(groups, key=lambda name: -groups[name])[:SHARE_FIGURES]:
+        figures[figure_name(group)] = groups[group] * 1e6
+    figures.update({
+        "noise_gain": params["ctot1_f"] / cin,
+        "cp_ff": (params["ctot1_f"] - cin * (1 + 1 / INPUT_UNITS)) * 1e15,
+        "cg_ff": cg * 1e15,
         "switched_uvrms": switched * 1e6,
         "rsw_mohm": resistance * 1e-6,
-        "rsw_meas_mohm": params["rsw_meas_ohm"] * 1e-6,
-        "rsw_ratio": params["rsw_meas_ohm"] / resistance,
+        "rsw_meas_mohm": measured * 1e-6,
+        "rsw_ratio": measured / resistance,
+        "leak_pa": max(map(abs, leaks)) * 1e12,
+        "leak_gross_pa": max(gross) * 1e12,
+        "leak_uvrms": leak_rms * 1e6,
+        "pseudo_uvrms": pseudo * 1e6,
+        "sum_dc_mv": larger(*levels) * 1e3,
+        "tail_margin_mv": (vds - vdss) * 1e3,
         "vin_uvrms": total * 1e6,
-    }
+    })
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} came out as {value}")
+
+    report = [
+        "Estimate from .noise with the choppers held, folded around fchop and its odd harmonics;",
+        "the switched input capacitance, the leakage's shot noise and the pseudo-resistors added.",
+        f"Amplifier noise by device, phase {worst + 1} (the larger), folded and input-referred:",
+        *share_report(shares, amp),
+        f"Summing-node currents, into p and n: {leaks[0] * 1e12:.3f} and {leaks[1] * 1e12:.3f} pA "
+        f"net, {gross[0] * 1e12:.3f} and {gross[1] * 1e12:.3f} pA gross",
+    ]
+    return figures, report

@@ -158,8 +158,10 @@ def cmrr(options):
 
 
 def noise(options):
-    return noise_figures(data_path(options.amp1), data_path(options.amp2),
-                         data_path(options.pseudo), data_path(options.params))
+    figures, report = noise_figures(data_path(options.amp1), data_path(options.amp2),
+                                    data_path(options.pseudo), data_path(options.params))
+    print("\n".join(report))
+    return figures
 
 
 # COMMAND LINE
@@ -198,8 +200,8 @@ def parser():
     bench("cmrr", cmrr, files=("dm", "cm"), tone=True)
 
     command = bench("noise", noise, files=(), window=False)
-    command.add_argument("--amp1", default="amp1.txt")
-    command.add_argument("--amp2", default="amp2.txt")
+    command.add_argument("--amp1", default="amp1.raw")
+    command.add_argument("--amp2", default="amp2.raw")
     command.add_argument("--pseudo", default="pseudo.txt")
     command.add_argument("--params", default="params.txt")
     return top

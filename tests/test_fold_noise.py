@@ -13,6 +13,7 @@ import fold_noise  # noqa: E402
 FCHOP = 50e3
 BAND = 5000.0 - 10.0
 KELVIN = 300.15
+ELECTRON = 1.602176634e-19
 
 
 def log_spectrum(f_start, f_stop, per_decade=50):
@@ -122,6 +123,164 @@ def test_unfolded_band_of_flicker():
         fold_noise.unfolded_rms(freq[freq > 20], density[freq > 20])
 
 
+# RAW FILES
+
+def write_raw(path, columns, flags="real", cut=0):
+    """A binary raw file as ngspice writes one plot; cut drops bytes from the end."""
+    names = list(columns)
+    values = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves",
+             f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {len(values)}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    data = values.astype("<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data[:len(data) - cut])
+    return path
+
+
+PMOS = "onoise_n.xch.xota.xin1.nsg13_lv_pmos"
+GENERATORS = ("flicker", "flicker", "idid", "igig")
+
+
+def device_columns(freq, device_vector, density):
+    """A device's total and its generators, the first flicker empty as ngspice writes it."""
+    columns = {device_vector: density}
+    parts = [np.zeros_like(density), density * 0.8, density * 0.6, np.zeros_like(density)]
+    return columns, [(f"{device_vector}_{name}", part) for name, part in zip(GENERATORS, parts)]
+
+
+def noise_raw(path, devices, gain=100.0, freq=None, order=None):
+    """A noise run whose devices add white output noise of the given densities (V/sqrt(Hz))."""
+    freq = log_spectrum(1.0, 1e6, per_decade=20) if freq is None else freq
+    names = ["frequency", "inoise_spectrum"]
+    values = [freq, None]
+    total = np.zeros_like(freq)
+    for vector, level in (order or devices.items()):
+        density = np.full_like(freq, level)
+        total += density ** 2
+        columns, generators = device_columns(freq, vector, density)
+        for name, value in [*columns.items(), *generators]:
+            names.append(name)
+            values.append(value)
+    names.append("onoise_spectrum")
+    values.append(np.sqrt(total))
+    values[1] = np.sqrt(total) / gain
+    # names repeat (two flicker vectors), so the file is built from lists
+    table = np.column_stack(values)
+    lines = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(freq)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    return path
+
+
+def test_reads_raw(tmp_path):
+    freq = log_spectrum(1.0, 1e3, per_decade=5)
+    path = write_raw(tmp_path / "a.raw", {"frequency": freq, "onoise_spectrum": 2 * freq})
+    names, values = fold_noise.read_raw(path)
+    assert names == ["frequency", "onoise_spectrum"]
+    assert values[:, 1] == pytest.approx(2 * freq)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"cut": 8}, "bytes of data"),
+    ({"flags": "complex"}, "a real plot is needed"),
+])
+def test_raw_rejects_bad_file(tmp_path, options, message):
+    freq = log_spectrum(1.0, 1e3, per_decade=5)
+    path = write_raw(tmp_path / "a.raw", {"frequency": freq, "onoise_spectrum": freq}, **options)
+    with pytest.raises(ValueError, match=message):
+        fold_noise.read_raw(path)
+
+
+def test_raw_rejects_garbled_header(tmp_path):
+    freq = log_spectrum(1.0, 1e3, per_decade=5)
+    path = write_raw(tmp_path / "a.raw", {"frequency": freq, "onoise_spectrum": freq})
+    path.write_bytes(path.read_bytes().replace(b"\t1\tonoise", b"\t7\tonoise"))
+    with pytest.raises(ValueError, match="variable 1 is garbled"):
+        fold_noise.read_raw(path)
+    path.write_text("Title: * test\nValues:\n 0\t1.0\n")
+    with pytest.raises(ValueError, match="not a binary raw file"):
+        fold_noise.read_raw(path)
+    with pytest.raises(ValueError, match="no such file"):
+        fold_noise.read_raw(tmp_path / "none.raw")
+
+
+def test_device_names():
+    assert fold_noise.device_name(PMOS) == "xch.xota.xin1"
+    assert fold_noise.device_name("onoise_n.xch.xbias.xrbm.nr1") == "xch.xbias.xrbm"
+    assert fold_noise.device_name("onoise_r1") == "r1"
+    assert fold_noise.group_name("xch.xota.xsink2") == "xch.xota.xsink"
+    assert fold_noise.figure_name("xch.xota.xin") == "amp_xch_xota_xin_uvrms"
+
+
+def test_device_spectra(tmp_path):
+    path = noise_raw(tmp_path / "amp.raw", {PMOS: 3e-6, "onoise_n.xch.xbias.xrbm.nr1": 4e-6})
+    freq, inoise, onoise, devices = fold_noise.device_spectra(path)
+    assert sorted(devices) == ["xch.xbias.xrbm", "xch.xota.xin1"]
+    assert onoise == pytest.approx(np.full_like(freq, 5e-6))
+    assert inoise == pytest.approx(np.full_like(freq, 5e-8))
+    assert devices["xch.xota.xin1"] == pytest.approx(np.full_like(freq, 3e-6))
+
+
+def test_devices_must_add_up(tmp_path):
+    path = noise_raw(tmp_path / "amp.raw", {PMOS: 3e-6, "onoise_r1": 4e-6})
+    content = bytearray(path.read_bytes())
+    names, values = fold_noise.read_raw(path)
+    start = content.index(b"Binary:\n") + 8
+    column = names.index("onoise_r1")
+    # a device's total at the tenth point doubled
+    offset = start + 8 * (10 * len(names) + column)
+    content[offset:offset + 8] = np.array([8e-6], dtype="<f8").tobytes()
+    path.write_bytes(bytes(content))
+    with pytest.raises(ValueError, match="adds up to the output noise only within 0.709"):
+        fold_noise.device_spectra(path)
+
+
+def test_device_spectra_need_the_summary(tmp_path):
+    freq = log_spectrum(1.0, 1e6, per_decade=20)
+    path = write_raw(tmp_path / "amp.raw", {
+        "frequency": freq, "inoise_spectrum": freq * 0 + 1e-8, "onoise_spectrum": freq * 0 + 1e-6})
+    with pytest.raises(ValueError, match="pts_per_summary"):
+        fold_noise.device_spectra(path)
+
+
+# AMPLIFIER PART
+
+PAIR = ("onoise_n.xch.xota.xin1.nsg13_lv_pmos", "onoise_n.xch.xota.xin2.nsg13_lv_pmos")
+SINK = "onoise_n.xch.xota.xsink1.nsg13_lv_nmos"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_amplifier_shares(tmp_path, order):
+    # output densities 30 (twice) and 10 uV/sqrt(Hz) at a gain of 1000, noise gain 1.01
+    devices = [(PAIR[0], 30e-6), (PAIR[1], 30e-6), (SINK, 10e-6)]
+    if order:
+        devices.reverse()
+    path = noise_raw(tmp_path / "amp.raw", dict(devices), gain=1000.0, order=devices)
+    total, shares = fold_noise.amplifier_part(path, 1.01, FCHOP)
+
+    band = math.sqrt(BAND)
+    assert total == pytest.approx(2 * 1.01 * math.sqrt(1900) * 1e-9 * band, rel=1e-3)
+    assert shares["xch.xota.xin1"] == pytest.approx(2 * 1.01 * 30e-9 * band, rel=1e-3)
+    assert shares["xch.xota.xsink1"] == pytest.approx(2 * 1.01 * 10e-9 * band, rel=1e-3)
+    assert math.sqrt(sum(value ** 2 for value in shares.values())) == pytest.approx(total, rel=1e-3)
+
+    groups = fold_noise.group_shares(shares)
+    assert groups["xch.xota.xin"] == pytest.approx(math.sqrt(2) * shares["xch.xota.xin1"])
+    report = fold_noise.share_report(shares, total)
+    assert report[0].split()[0] in ("xch.xota.xin1", "xch.xota.xin2")
+    assert report[2].split()[0] == "xch.xota.xsink1"
+    assert report[2].split()[-1] == f"{100 / 19:.2f}%"
+
+
+def test_silent_device_has_no_share(tmp_path):
+    path = noise_raw(tmp_path / "amp.raw", {PAIR[0]: 30e-6, SINK: 0.0}, gain=1000.0)
+    total, shares = fold_noise.amplifier_part(path, 1.0, FCHOP)
+    assert shares["xch.xota.xsink1"] == 0.0
+    assert shares["xch.xota.xin1"] == pytest.approx(total, rel=1e-6)
+
+
 # SWITCHED INPUT CAPACITANCE
 
 def test_switched_capacitance_by_hand():
@@ -140,9 +299,62 @@ def test_switched_capacitance_by_hand():
     assert larger == pytest.approx(rms, rel=1e-12)
 
 
+def test_measured_resistance():
+    # 10 mV across 100 MOhm is 100 pA, on top of 3 pA of leakage
+    assert fold_noise.measured_resistance(5e-3, 3e-12 - 100e-12, 3e-12 + 100e-12) == (
+        pytest.approx(100e6, rel=1e-12))
+    with pytest.raises(ValueError, match="does not follow the drive"):
+        fold_noise.measured_resistance(5e-3, 103e-12, -97e-12)
+    with pytest.raises(ValueError, match="drive must be positive"):
+        fold_noise.measured_resistance(0.0, -97e-12, 103e-12)
+
+
+# CURRENTS AT THE SUMMING NODES
+
+def test_shot_noise_by_hand():
+    # 2qI of 10 pA into 300 pF: 0.32 uVrms from 10 Hz up
+    cin = 300e-12
+    rms = fold_noise.current_rms(2 * ELECTRON * 10e-12, cin)
+    expected = math.sqrt(2 * ELECTRON * 10e-12 * (0.1 - 0.0002)) / (2 * math.pi * cin)
+    assert rms == pytest.approx(expected, rel=1e-12)
+    assert rms == pytest.approx(0.3002e-6, rel=1e-3)
+
+
+def test_current_spectrum_matches_white_formula():
+    freq = log_spectrum(1.0, 1e4, per_decade=20)
+    rms = fold_noise.current_spectrum_rms(freq, np.full_like(freq, 2e-15), 300e-12)
+    assert rms == pytest.approx(fold_noise.current_rms(4e-30, 300e-12), rel=1e-4)
+    with pytest.raises(ValueError, match="spectrum covers"):
+        fold_noise.current_spectrum_rms(freq[freq > 20], np.full(np.sum(freq > 20), 2e-15), 300e-12)
+
+
+def test_stack_current_follows_the_levels():
+    assert fold_noise.stack_current(2e-12, 0.57, 0.54) == 2e-12
+    assert fold_noise.stack_current(2e-12, 0.54, 0.57) == -2e-12
+    assert fold_noise.stack_current(-2e-12, 0.57, 0.54) == 2e-12
+
+
+def test_gross_current_adds_the_compensation():
+    # 2.5 pA in from the pair, 0.5 pA out through the compensation, 2 pA on through the stack
+    assert fold_noise.gross_current(2e-12, 0.5e-12) == pytest.approx(3e-12)
+    assert fold_noise.gross_current(-2e-12, 0.5e-12) == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -5.0), (-5.0, 3.0)])
+def test_larger_keeps_sign(first, second):
+    assert fold_noise.larger(first, second) == -5.0
+
+
 # PARAMETERS AND TOTAL
 
-PARAMS = {"cg_f": 50e-15, "cin_f": 20e-12, "fchop_hz": 50e3, "temp_c": 27.0, "rsw_meas_ohm": 1.1e8}
+CIN = 300e-12
+PARAMS = {
+    "fchop_hz": 50e3, "temp_c": 27.0, "cin_f": CIN, "ctot1_f": 303e-12, "ctot2_f": 303.3e-12,
+    "con_f": 52e-15, "coff_f": 4e-15, "drive_v": 5e-3, "iplus_a": -68e-12, "iminus_a": 76e-12,
+    "sump_v": 0.570, "sumn_v": 0.571, "outp_v": 0.540, "outn_v": 0.542,
+    "stackp_a": 2.2e-12, "stackn_a": 0.9e-12, "compp_a": 0.5e-12, "compn_a": 0.5e-12,
+    "copyp_a": 2e-12, "copyn_a": 1e-12, "tail_vds_v": 0.2125, "tail_vdss_v": 0.1425,
+}
 
 
 def write_params(path, params, extra=""):
@@ -150,11 +362,36 @@ def write_params(path, params, extra=""):
     return path
 
 
-def write_spectrum(path, freq, density):
-    lines = [" frequency       inoise         \n"]
+def write_spectrum(path, freq, density, name="current"):
+    lines = [f" frequency       {name}         \n"]
     lines += [f" {f:.8e}  {d:.8e} \n" for f, d in zip(freq, density)]
     path.write_text("".join(lines))
     return path
+
+
+def noise_files(folder, amp1=30e-9, amp2=20e-9, params=PARAMS, pseudo=2e-15):
+    """A bench folder whose amplifier parts are white and held by the pair and a sink, 3 to 1."""
+    for name, level in (("amp1.raw", amp1), ("amp2.raw", amp2)):
+        pair = 1000 * level * 3 / math.sqrt(19)
+        noise_raw(folder / name, {PAIR[0]: pair, PAIR[1]: pair, SINK: pair / 3}, gain=1000.0)
+    freq = log_spectrum(1.0, 1e4, per_decade=20)
+    write_spectrum(folder / "pseudo.txt", freq, np.full_like(freq, pseudo))
+    write_params(folder / "params.txt", params)
+    return [folder / name for name in ("amp1.raw", "amp2.raw", "pseudo.txt", "params.txt")]
+
+
+def expected_parts(params=PARAMS, amp=30e-9, pseudo=2e-15):
+    """The estimate's parts in uVrms, worked out by hand for noise_files."""
+    band = math.sqrt(BAND) * 1e6
+    cin = params["cin_f"]
+    amp_rms = 2 * params["ctot1_f"] / cin * amp * band
+    cg = params["con_f"] - params["coff_f"]
+    switched = math.sqrt(16 * 1.380649e-23 * (params["temp_c"] + 273.15) * 4 * 50e3 * cg
+                         * (0.1 - 0.0002)) / (2 * math.pi * cin) * 1e6
+    gross = (2.5e-12 + 0.5e-12) + (1.5e-12 + 0.5e-12)
+    leak = math.sqrt(2 * ELECTRON * gross * (0.1 - 0.0002)) / (2 * math.pi * cin) * 1e6
+    pseudo_rms = pseudo * math.sqrt(0.1 - 0.0002) / (2 * math.pi * cin) * 1e6
+    return amp_rms, switched, leak, pseudo_rms
 
 
 def test_reads_params(tmp_path):
@@ -165,38 +402,85 @@ def test_reads_params(tmp_path):
 @pytest.mark.parametrize("change, extra, message", [
     ({"cin_f": None}, "", "missing cin_f"),
     ({"temp_c": math.nan}, "", "temp_c is nan"),
-    ({}, "cg_f = 1e-15\n", "given twice"),
+    ({}, "con_f = 1e-15\n", "given twice"),
     ({}, "just words\n", "not a line"),
-    ({}, "fchop_hz = 50k\n", "not a number"),
+    ({"fchop_hz": None}, "fchop_hz = 50k\n", "not a number"),
 ])
 def test_rejects_bad_params(tmp_path, change, extra, message):
     params = {name: value for name, value in {**PARAMS, **change}.items() if value is not None}
-    if "fchop_hz = 50k" in extra:
-        params.pop("fchop_hz")
     path = write_params(tmp_path / "params.txt", params, extra)
     with pytest.raises(ValueError, match=message):
         fold_noise.read_params(path)
 
 
-@pytest.mark.parametrize("amp1, amp2", [(30e-9, 20e-9), (20e-9, 30e-9)])
-def test_total_takes_worst_phase(tmp_path, amp1, amp2):
-    freq = log_spectrum(1.0, 1e6, per_decade=20)
-    write_spectrum(tmp_path / "amp1.txt", freq, np.full_like(freq, amp1))
-    write_spectrum(tmp_path / "amp2.txt", freq, np.full_like(freq, amp2))
-    write_spectrum(tmp_path / "pseudo.txt", freq, np.full_like(freq, 14e-9))
-    write_params(tmp_path / "params.txt", PARAMS)
-    figures = fold_noise.noise_figures(*(tmp_path / name for name in (
-        "amp1.txt", "amp2.txt", "pseudo.txt", "params.txt")))
+def test_estimate(tmp_path):
+    figures, report = fold_noise.noise_figures(*noise_files(tmp_path))
+    amp, switched, leak, pseudo = expected_parts()
+    assert figures["amp1_uvrms"] == pytest.approx(amp, rel=1e-3)
+    assert figures["amp2_uvrms"] == pytest.approx(amp * 20 / 30 * 303.3 / 303, rel=1e-3)
+    assert figures["amp_uvrms"] == pytest.approx(amp, rel=1e-3)
+    assert figures["amp_xch_xota_xin_uvrms"] == pytest.approx(amp * 3 * math.sqrt(2 / 19), rel=1e-3)
+    assert figures["amp_xch_xota_xsink_uvrms"] == pytest.approx(amp / math.sqrt(19), rel=1e-3)
+    assert figures["switched_uvrms"] == pytest.approx(switched, rel=1e-9)
+    assert figures["cg_ff"] == pytest.approx(48.0)
+    assert figures["rsw_mohm"] == pytest.approx(1e-6 / (4 * 50e3 * 48e-15), rel=1e-9)
+    assert figures["rsw_meas_mohm"] == pytest.approx(20e-3 / 144e-12 * 1e-6, rel=1e-9)
+    assert figures["leak_uvrms"] == pytest.approx(leak, rel=1e-9)
+    assert figures["leak_pa"] == pytest.approx(2.0)
+    assert figures["leak_gross_pa"] == pytest.approx(3.0)
+    assert figures["pseudo_uvrms"] == pytest.approx(pseudo, rel=1e-4)
+    assert figures["sum_dc_mv"] == pytest.approx(31.0)
+    assert figures["tail_margin_mv"] == pytest.approx(70.0)
+    assert figures["noise_gain"] == pytest.approx(1.01)
+    assert figures["cp_ff"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vin_uvrms"] == pytest.approx(
+        math.sqrt(amp ** 2 + switched ** 2 + leak ** 2 + pseudo ** 2), rel=1e-3)
+    assert report[0].startswith("Estimate from .noise")
+    assert "phase 1" in report[2]
+    assert report[3].split()[0] in ("xch.xota.xin1", "xch.xota.xin2")
 
-    worst = 30e-9 * math.sqrt(BAND) * 1e6
-    assert figures["amp1_uvrms"] == pytest.approx(amp1 * math.sqrt(BAND) * 1e6, rel=1e-3)
-    assert figures["amp2_uvrms"] == pytest.approx(amp2 * math.sqrt(BAND) * 1e6, rel=1e-3)
-    assert figures["amp_uvrms"] == pytest.approx(worst, rel=1e-3)
-    assert figures["pseudo_uvrms"] == pytest.approx(14e-3 * math.sqrt(BAND), rel=1e-4)
-    _, switched = fold_noise.switched_rms(50e-15, 20e-12, 50e3, 27.0)
-    assert figures["switched_uvrms"] == pytest.approx(switched * 1e6, rel=1e-6)
-    assert figures["rsw_mohm"] == pytest.approx(100.0, rel=1e-6)
-    assert figures["rsw_meas_mohm"] == pytest.approx(110.0, rel=1e-6)
-    assert figures["rsw_ratio"] == pytest.approx(1.1, rel=1e-6)
-    total = math.sqrt(worst ** 2 + figures["pseudo_uvrms"] ** 2 + (switched * 1e6) ** 2)
-    assert figures["vin_uvrms"] == pytest.approx(total, rel=1e-9)
+
+@pytest.mark.parametrize("amp1, amp2", [(30e-9, 20e-9), (20e-9, 30e-9)])
+def test_estimate_takes_worst_phase(tmp_path, amp1, amp2):
+    figures, report = fold_noise.noise_figures(*noise_files(tmp_path, amp1=amp1, amp2=amp2))
+    band = math.sqrt(BAND) * 1e6
+    assert figures["amp1_uvrms"] == pytest.approx(2 * 1.01 * amp1 * band, rel=1e-3)
+    assert figures["amp2_uvrms"] == pytest.approx(2 * 1.011 * amp2 * band, rel=1e-3)
+    assert figures["amp_uvrms"] == pytest.approx(max(figures["amp1_uvrms"], figures["amp2_uvrms"]))
+    assert f"phase {1 if amp1 > amp2 else 2}" in report[2]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_estimate_takes_larger_node(tmp_path, swap):
+    # node n leaks 4 pA and sits 40 mV above its output, whichever side the file names first
+    params = dict(PARAMS, stackn_a=4e-12, copyn_a=4e-12, sumn_v=0.580)
+    if swap:
+        for p, n in (("stackp_a", "stackn_a"), ("copyp_a", "copyn_a"), ("compp_a", "compn_a")):
+            params[p], params[n] = params[n], params[p]
+        params["sump_v"], params["sumn_v"] = params["sumn_v"] + 0.002, params["sump_v"] - 0.002
+    figures, _ = fold_noise.noise_figures(*noise_files(tmp_path, params=params))
+    assert figures["leak_pa"] == pytest.approx(4.0)
+    assert figures["leak_gross_pa"] == pytest.approx(5.0)
+    assert figures["sum_dc_mv"] == pytest.approx(40.0)
+
+
+def test_summing_node_below_its_output(tmp_path):
+    params = dict(PARAMS, sump_v=0.520, sumn_v=0.530)
+    figures, _ = fold_noise.noise_figures(*noise_files(tmp_path, params=params))
+    assert figures["sum_dc_mv"] == pytest.approx(-22.0)
+    assert figures["leak_pa"] == pytest.approx(2.0)
+    # the stack now feeds the node, against the compensation: 1.5 pA and 0.5 pA gross at node p
+    assert figures["leak_gross_pa"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"copyp_a": 1.5e-12}, "further apart than the operating point"),
+    ({"stackn_a": 2e-12}, "further apart than the operating point"),
+    ({"ctot1_f": 299e-12}, "is not above Cin"),
+    ({"coff_f": 60e-15}, "gate capacitance"),
+    ({"iplus_a": 76e-12, "iminus_a": -68e-12}, "does not follow the drive"),
+    ({"tail_vds_v": -0.2125}, "must be positive"),
+])
+def test_estimate_fails(tmp_path, change, message):
+    with pytest.raises(ValueError, match=message):
+        fold_noise.noise_figures(*noise_files(tmp_path, params=dict(PARAMS, **change)))

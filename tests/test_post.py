@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import post  # noqa: E402
-from test_fold_noise import PARAMS, log_spectrum, write_params, write_spectrum  # noqa: E402
+from test_fold_noise import PARAMS, expected_parts, noise_files  # noqa: E402
 from test_measure import PERIOD, PHASE, VDD, square_points, time_grid, triangle_points  # noqa: E402
 
 
@@ -256,26 +256,28 @@ def test_current_sign(tmp_path, monkeypatch, capsys):
 
 # NOISE
 
-def noise_files(folder, amp1=30e-9, amp2=20e-9, params=PARAMS):
-    freq = log_spectrum(1.0, 1e6, per_decade=20)
-    write_spectrum(folder / "amp1.txt", freq, np.full_like(freq, amp1))
-    write_spectrum(folder / "amp2.txt", freq, np.full_like(freq, amp2))
-    write_spectrum(folder / "pseudo.txt", freq, np.full_like(freq, 14e-9))
-    write_params(folder / "params.txt", params)
-
-
 def test_noise(tmp_path, monkeypatch, capsys):
     noise_files(tmp_path, amp1=20e-9, amp2=30e-9)
-    figures = run(tmp_path, monkeypatch, capsys, "noise")
-    band = math.sqrt(4990.0)
-    assert figures["amp1_uvrms"] == pytest.approx(0.020 * band, rel=1e-3)
-    assert figures["amp_uvrms"] == pytest.approx(0.030 * band, rel=1e-3)
-    assert figures["pseudo_uvrms"] == pytest.approx(0.014 * band, rel=1e-3)
-    assert figures["switched_uvrms"] == pytest.approx(64.7, rel=2e-3)
-    assert figures["rsw_mohm"] == pytest.approx(100.0)
-    total = math.sqrt(figures["amp_uvrms"] ** 2 + figures["pseudo_uvrms"] ** 2
-                      + figures["switched_uvrms"] ** 2)
-    assert figures["vin_uvrms"] == pytest.approx(total, rel=1e-5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    figures = {name: float(value) for name, value in figures.items()}
+
+    amp, switched, leak, pseudo = expected_parts(params=dict(PARAMS, ctot1_f=PARAMS["ctot2_f"]))
+    assert figures["amp1_uvrms"] == pytest.approx(amp * 2 / 3 * 303 / 303.3, rel=1e-3)
+    assert figures["amp_uvrms"] == pytest.approx(amp, rel=1e-3)
+    assert figures["switched_uvrms"] == pytest.approx(switched, rel=1e-5)
+    assert figures["leak_uvrms"] == pytest.approx(leak, rel=1e-5)
+    assert figures["pseudo_uvrms"] == pytest.approx(pseudo, rel=1e-4)
+    assert figures["vin_uvrms"] == pytest.approx(
+        math.sqrt(amp ** 2 + switched ** 2 + leak ** 2 + pseudo ** 2), rel=1e-3)
+    assert figures["tail_margin_mv"] == pytest.approx(70.0)
+
+    # the report lines carry no figure
+    report = [line for line in lines if " = " not in line]
+    assert report[0].startswith("Estimate from .noise")
+    assert report[3].split()[0] in ("xch.xota.xin1", "xch.xota.xin2")
 
 
 # FAILURES, RUN AS THE SCRIPT
@@ -321,19 +323,32 @@ def test_script_fails_on_garbled_line(tmp_path):
 
 def test_script_fails_on_nan(tmp_path):
     noise_files(tmp_path)
-    path = tmp_path / "amp2.txt"
+    path = tmp_path / "pseudo.txt"
     lines = path.read_text().splitlines(keepends=True)
     lines[30] = lines[30].split()[0] + "  nan\n"
     path.write_text("".join(lines))
     result = script(tmp_path, "noise")
-    assert result.returncode != 0 and "inoise is nan" in result.stderr
+    assert result.returncode != 0 and "current is nan" in result.stderr
     assert result.stdout == ""
 
 
 def test_script_fails_on_missing_parameter(tmp_path):
-    noise_files(tmp_path, params={k: v for k, v in PARAMS.items() if k != "rsw_meas_ohm"})
+    noise_files(tmp_path, params={k: v for k, v in PARAMS.items() if k != "iminus_a"})
     result = script(tmp_path, "noise")
-    assert result.returncode != 0 and "missing rsw_meas_ohm" in result.stderr
+    assert result.returncode != 0 and "missing iminus_a" in result.stderr
+    assert result.stdout == ""
+
+
+def test_script_fails_on_truncated_raw_file(tmp_path):
+    noise_files(tmp_path)
+    path = tmp_path / "amp1.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    result = script(tmp_path, "noise")
+    assert result.returncode != 0 and "bytes of data" in result.stderr
+    assert result.stdout == ""
+    (tmp_path / "amp1.raw").unlink()
+    result = script(tmp_path, "noise")
+    assert result.returncode != 0 and "amp1.raw: no such file" in result.stderr
     assert result.stdout == ""
 
 
