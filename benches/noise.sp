@@ -1,39 +1,73 @@
-* Input-referred noise estimate: held-phase .noise of the first stage, pseudo-resistors, switched input capacitance
+* Input-referred noise estimate: held-phase .noise of the channel, switched input capacitance, leakage and pseudo-resistors
 .include $ROOT/spice/chopota.sp
-.param lo=1 hi=1 ready=1 dv=0
+.include $ROOT/spice/channel.sp
 
-* SUPPLY AND CONTROLS
+* SUPPLY
 vdd vdd 0 {vdd}
-vben ben 0 {vdd}
-* the clock generator of the chopper phases can be disabled on its own, which opens every switch
-vbph bph 0 {vdd*ready}
-vchop chopr 0 pulse({vdd*lo} {vdd*hi} 10u 5n 5n 9.995u 20u)
-rchop chopr chop 100
 
-* FIRST STAGE WITH ITS LOAD
-* the second stage and both CMFB loops, as in the channel; the summing nodes are driven by the bench
-xclk vdd 0 chop ben enp enb nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 clkgen
-xph vdd 0 chop bph en2 enb2 ci1 ci1b ci2 ci2b co1 co1b co2 co2b clkgen
-xbias vdd 0 enp enb vbp vbcp vbn vbcn vcm vcmb bias
-vsp sump vcm dc {dv/2} ac 1
-esn sumn vcm sump vcm -1
-xota vdd 0 enp enb sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
-+ vbp vbcp vbcn vcmfc chopota
-xcmfc vdd 0 enp enb fop fon vref vbp vcmfc cmfb_fc
-xout vdd 0 enp enb s2p s2n outp outn vbp vcmo vref ota_out
-xcmo vdd 0 enp enb outp outn vcm vbp vcmo cmfb_out
+* CHANNEL
+* kit buffers hold the pins: reset open, bias on, chop static in one phase except in the transient
+vben benr 0 {vdd}
+xdrv_ben ben benr vdd 0 sg13g2_buf_2
+vrst rstr 0 0
+xdrv_rst rst rstr vdd 0 sg13g2_buf_2
+vchop chopr 0 dc {vdd} pulse({vdd} 0 10u 1n 1n 10u 20u)
+xdrv_chop chop chopr vdd 0 sg13g2_buf_2
+vinp inp 0 0
+vinn inn 0 0
+xch vdd 0 inp inn outp outn chop ben rst channel
 cl outp outn 2p
+
+* OUTPUT HOLD
+* 1 F on each output holds it at its DC level while the summing-node capacitance and the
+* switched resistor are measured, so that Cf is not multiplied by the open-loop gain and the
+* outputs do not rail; 1 aF otherwise
+chp outp 0 1
+chn outn 0 1
+
+* SUMMING-NODE DRIVE
+* 1e18 Ohm leaves the channel at its own closed-loop operating point; 1 Ohm then drives the
+* summing nodes in opposite directions around the common mode found there
+vcmd cmd 0 0.4
+vsp drvp cmd dc 0 ac 1 pwl(0 0 1u 0)
+esn drvn cmd drvp cmd -1
+rdp drvp xch.sump 1e18 noisy=0
+rdn drvn xch.sumn 1e18 noisy=0
+
+* PSEUDO-RESISTORS AT THE OPERATING POINT
+* copies of the channel's stacks on its own gate line, their ends held at the channel's summing
+* node and output levels; the output is the difference of their noise currents, 1 V/A
+xprp vdd prpa prpb xch.vpr pseudores
+xprn vdd prna prnb xch.vpr pseudores
+vprpa prpa 0 dc 0.4 ac 1
+vprpb prpb 0 0.4
+vprna prna 0 0.4
+vprnb prnb 0 0.4
+hpr prdiff 0 poly(2) vprpb vprnb 0 1 -1
+
+* GATE-CAPACITANCE STAGE
+* a copy of the first stage whose chopper phases can all be opened while its bias stays on;
+* its clock input is static and its summing nodes are driven around the channel's common mode
+vsen senr 0 {vdd}
+xdrv_sen sen senr vdd 0 sg13g2_buf_2
+vsenb senbr 0 0
+xdrv_senb senb senbr vdd 0 sg13g2_buf_2
+vsph sphr 0 {vdd}
+xdrv_sph sph sphr vdd 0 sg13g2_buf_2
+xsph vdd 0 sph sph sen2 senb2 sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b clkgen
+xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svpr bias
+vssp ssump cmd dc 0 ac 1
+essn ssumn cmd ssump cmd -1
+xsota vdd 0 sen senb ssump ssumn sfop sfon ss2p ss2n sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b
++ svbp svbcp svbcn svcmfc chopota
+xscmfc vdd 0 sen senb sfop sfon svref svbp svcmfc cmfb_fc
+xsout vdd 0 sen senb ss2p ss2n soutp soutn svbp svcmo svref ota_out
+xscmo vdd 0 sen senb soutp soutn svcm svbp svcmo cmfb_out
+csl soutp soutn 2p
 
 * INPUT CAPACITOR
 vcin cina 0 dc 0 ac 1
 xcin cina 0 cin_array
-
-* PSEUDO-RESISTOR
-* both ends held at vcm, as after reset; its current noise is read through a 1 V/A transresistance
-xpr vdd pra prb pseudores
-vpra pra vcm dc 0 ac 1
-vprb prb vcm 0
-hpr prn 0 vprb 1
 
 * TEMPERATURE
 btemp tnode 0 v=temper
@@ -44,87 +78,145 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 let fchop = 50e3
+let ac_hz = 10e3
+let drive = 5e-3
 * results live in the constant plot, which destroy all keeps
-let tc = 0
+let temp_c = 0
+let supply = 0
+let sump = 0
+let sumn = 0
+let levelp = 0
+let leveln = 0
+let stackp = 0
+let stackn = 0
+let compp = 0
+let compn = 0
+let tail_vds = 0
+let tail_vdss = 0
+let common = 0
 let cin = 0
+let ctot1 = 0
+let ctot2 = 0
 let con = 0
 let coff = 0
-let cg = 0
-let nfac = 0
+let copyp = 0
+let copyn = 0
 let ipos = 0
 let ineg = 0
-let rsw = 0
 
-* CIN
+* CLOSED-LOOP OPERATING POINT
+* The summing nodes carry pA through TOhm, so the model's current rounding moves them by mV
+* between Newton iterations; this operating point alone is solved to 10 mV of node voltage.
+option reltol=1e-3 vntol=1e-2 itl1=2000
 op
-let tc = v(tnode)
-ac lin 1 1k 1k
-let cin = imag(i(vcin))/(2*pi*1e3)
-let cin = abs(cin)
+let temp_c = v(tnode)
+let supply = v(vdd)
+let sump = v(xch.sump)
+let sumn = v(xch.sumn)
+let levelp = v(outp)
+let leveln = v(outn)
+* The stack currents are magnitudes, since PSP reports ids for its own source and drain; the
+* gate current of the compensation device is positive out of its gate, drawn from the node.
+let stackp = abs(@n.xch.xprp.xp1.nsg13_lv_pmos[ids])
+let stackn = abs(@n.xch.xprn.xp1.nsg13_lv_pmos[ids])
+let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
+let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
+let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
+let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
+let common = (sump + sumn)/2
 destroy all
+option reltol=1e-4 vntol=1e-5 itl1=100
 
-* SWITCHED CAPACITANCE
-* differential drive at the summing nodes; the chopper held in phase 1, then with every switch open
-ac lin 1 10k 10k
-let con = abs(imag(i(vsp)))/(2*pi*10e3)
-destroy all
-alterparam ready=0
-reset
-ac lin 1 10k 10k
-let coff = abs(imag(i(vsp)))/(2*pi*10e3)
-destroy all
-alterparam ready=1
-reset
-let cg = con - coff
-let nfac = (cin + cg)/cin
+* DRIVEN SUMMING NODES
+alter vcmd dc = $&common
+alter rdp resistance = 1
+alter rdn resistance = 1
+alter vprpa dc = $&sump
+alter vprpb dc = $&leveln
+alter vprna dc = $&sumn
+alter vprnb dc = $&levelp
 
-* FIRST STAGE IN PHASE 1
-noise v(outp,outn) vsp dec 20 1 1meg
+* CAPACITANCES
+* phase 1, then phase 2 with every switch of the copy open
+ac lin 1 $&ac_hz $&ac_hz
+let ctot1 = abs(imag(i(vsp)))/(2*pi*ac_hz)
+let cin = abs(imag(i(vcin)))/(2*pi*ac_hz)
+let con = abs(imag(i(vssp)))/(2*pi*ac_hz)
+destroy all
+* With every switch open the copy's input gates float on pA, so this operating point is solved
+* to 10 mV as well; the capacitances hardly move with it.
+alter vsph dc = 0
+alter vchop dc = 0
+option reltol=1e-3 vntol=1e-2 itl1=2000
+ac lin 1 $&ac_hz $&ac_hz
+let coff = abs(imag(i(vssp)))/(2*pi*ac_hz)
+let ctot2 = abs(imag(i(vsp)))/(2*pi*ac_hz)
+destroy all
+option reltol=1e-4 vntol=1e-5 itl1=100
+alter vsph dc = $&supply
+
+* FIRST STAGE IN EACH PHASE
+* vsp moves each summing node by 1 V in opposite directions. pts_per_summary = 1 keeps each
+* device's output spectrum in the raw file.
+alter chp capacitance = 1e-18
+alter chn capacitance = 1e-18
+noise v(outp,outn) vsp dec 20 1 1meg 1
 setplot noise1
-* vsp drives half of the differential input
-let inoise = 2*inoise_spectrum*nfac
-wrdata amp1.txt inoise
+write amp2.raw
 destroy all
-
-* FIRST STAGE IN PHASE 2
-alterparam lo=0
-alterparam hi=0
-reset
-noise v(outp,outn) vsp dec 20 1 1meg
+alter vchop dc = $&supply
+noise v(outp,outn) vsp dec 20 1 1meg 1
 setplot noise1
-let inoise = 2*inoise_spectrum*nfac
-wrdata amp2.txt inoise
+write amp1.raw
 destroy all
 
 * PSEUDO-RESISTORS
-* two of them, one at each summing node; each current is input-referred through Cin
-noise v(prn) vpra dec 20 1 10k
+noise v(prdiff) vprpa dec 20 1 10k
 setplot noise1
-let inoise = sqrt(2)*onoise_spectrum/(2*pi*frequency*cin)
-wrdata pseudo.txt inoise
+let current = onoise_spectrum
+wrdata pseudo.txt current
 destroy all
+let copyp = abs(@n.xprp.xp1.nsg13_lv_pmos[ids])
+let copyn = abs(@n.xprn.xp1.nsg13_lv_pmos[ids])
 
 * SWITCHED-CAPACITANCE RESISTOR
-* 10 mV across the summing nodes, chopper running, both signs; current averaged over 10 chop periods
-alterparam hi=1
-alterparam dv=10m
-reset
-tran 10n 260u 0 100n
-meas tran iplus avg i(vsp) from=60u to=260u
+* Chop runs with the outputs held; the summing nodes step from the operating point to +drive
+* after 1 us and to -drive at 44 us. The operating point itself must see no drive, because the
+* open first stage would put the outputs on a rail. Each window is one chop period.
+alter chp capacitance = 1
+alter chn capacitance = 1
+let minus = -drive
+alter @vsp[pwl] = [ 0 0 1e-6 $&drive 44e-6 $&drive 45e-6 $&minus ]
+save i(vsp)
+tran 10n 82u 0 100n
+meas tran iplus avg i(vsp) from=22u to=42u
+meas tran iminus avg i(vsp) from=62u to=82u
 let ipos = iplus
-destroy all
-alterparam dv=-10m
-reset
-tran 10n 260u 0 100n
-meas tran iminus avg i(vsp) from=60u to=260u
 let ineg = iminus
-let rsw = 20m/abs(ipos - ineg)
+destroy all
 
-echo "cin_f = $&cin" > params.txt
-echo "cg_f = $&cg" >> params.txt
-echo "fchop_hz = $&fchop" >> params.txt
-echo "temp_c = $&tc" >> params.txt
-echo "rsw_meas_ohm = $&rsw" >> params.txt
-echo "cg_ff = $&cg"
+* PARAMETERS
+echo "fchop_hz = $&fchop" > params.txt
+echo "temp_c = $&temp_c" >> params.txt
+echo "cin_f = $&cin" >> params.txt
+echo "ctot1_f = $&ctot1" >> params.txt
+echo "ctot2_f = $&ctot2" >> params.txt
+echo "con_f = $&con" >> params.txt
+echo "coff_f = $&coff" >> params.txt
+echo "drive_v = $&drive" >> params.txt
+echo "iplus_a = $&ipos" >> params.txt
+echo "iminus_a = $&ineg" >> params.txt
+echo "sump_v = $&sump" >> params.txt
+echo "sumn_v = $&sumn" >> params.txt
+echo "outp_v = $&levelp" >> params.txt
+echo "outn_v = $&leveln" >> params.txt
+echo "stackp_a = $&stackp" >> params.txt
+echo "stackn_a = $&stackn" >> params.txt
+echo "compp_a = $&compp" >> params.txt
+echo "compn_a = $&compn" >> params.txt
+echo "copyp_a = $&copyp" >> params.txt
+echo "copyn_a = $&copyn" >> params.txt
+echo "tail_vds_v = $&tail_vds" >> params.txt
+echo "tail_vdss_v = $&tail_vdss" >> params.txt
 .endc
 .end
