@@ -13,13 +13,14 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 INPUT_UNITS = 100  # unit capacitors of Cin for the one of Cf
 SHARE_FIGURES = 3
-# The closed-loop operating point is solved to 10 mV and 1 pA, so the channel's own stack, whose
-# middle node floats on its junctions, reads its current within about 20%; its copy is solved in full.
-COPY_TOLERANCE = 0.3
+COPY_TOLERANCE = 0.05
+COPY_FLOOR_A = 0.05e-12
+BALANCE = 0.02  # drive current left at the equilibrium, of the leakage
 PARAMETERS = (
     "fchop_hz", "temp_c", "cin_f", "ctot1_f", "ctot2_f", "con_f", "coff_f",
-    "drive_v", "iplus_a", "iminus_a",
-    "sump_v", "sumn_v", "outp_v", "outn_v", "stackp_a", "stackn_a", "compp_a", "compn_a",
+    "drive_v", "iplus_a", "iminus_a", "sump_v", "sumn_v", "outp_v", "outn_v",
+    "forced_sump_v", "forced_sumn_v", "forced_outp_v", "forced_outn_v",
+    "stackp_a", "stackn_a", "sourcep_a", "sourcen_a", "compp_a", "compn_a",
     "copyp_a", "copyn_a", "tail_vds_v", "tail_vdss_v",
 )
 
@@ -340,6 +341,15 @@ def stack_current(magnitude, summing, output):
     return math.copysign(abs(magnitude), summing - output)
 
 
+def node_leakage(stack, source, summing, output):
+    """DC current into a driven summing node from all but its stack and its drive.
+
+    The stack takes it out; source is the drive's ngspice current, positive when the drive
+    takes current out of the node.
+    """
+    return stack_current(stack, summing, output) + source
+
+
 def gross_current(leak, compensation):
     """Sum of the DC currents that meet at a node: the compensation device's and all the rest.
 
@@ -412,16 +422,23 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
 
     # leakage
     leaks, gross, levels = [], [], []
-    for side, summing, output in (("p", "sump_v", "outn_v"), ("n", "sumn_v", "outp_v")):
-        leak = stack_current(params[f"copy{side}_a"], params[summing], params[output])
-        own = stack_current(params[f"stack{side}_a"], params[summing], params[output])
-        if abs(own - leak) > COPY_TOLERANCE * abs(leak):
+    for side, summing, output in (("p", "sump", "outn"), ("n", "sumn", "outp")):
+        summing, output = params[f"forced_{summing}_v"], params[f"forced_{output}_v"]
+        leak = node_leakage(params[f"stack{side}_a"], params[f"source{side}_a"], summing, output)
+        own = stack_current(params[f"stack{side}_a"], summing, output)
+        copy = stack_current(params[f"copy{side}_a"], summing, output)
+        if abs(copy - own) > COPY_TOLERANCE * abs(own) + COPY_FLOOR_A:
             raise ValueError(
-                f"{params_path}: the channel's stack at summing node {side} reads {own:.6g} A against "
-                f"{leak:.6g} A in its copy, further apart than the operating point's tolerance allows")
+                f"{params_path}: the pseudo-resistor copy at summing node {side} carries {copy:.6g} A "
+                f"against the channel's {own:.6g} A, so its noise is not at the operating point")
         leaks.append(leak)
         gross.append(gross_current(leak, params[f"comp{side}_a"]))
-        levels.append(params[summing] - params[output])
+        levels.append(summing - output)
+    left = params["sourcep_a"] + params["sourcen_a"]
+    if abs(left) > BALANCE * (abs(leaks[0]) + abs(leaks[1])):
+        raise ValueError(
+            f"{params_path}: the drives still supply {left:.6g} A against {leaks[0]:.6g} and "
+            f"{leaks[1]:.6g} A of leakage, so the summing nodes are not at their equilibrium")
     leak_rms = current_rms(2 * ELECTRON * sum(gross), cin)
 
     # pseudo-resistors
@@ -436,6 +453,7 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
     if not (vds > 0 and vdss > 0):
         raise ValueError(f"{params_path}: tail vds {vds:.6g} V and vdss {vdss:.6g} V must be positive")
 
+    loose = (params["sump_v"] - params["outn_v"], params["sumn_v"] - params["outp_v"])
     total = math.sqrt(amp ** 2 + switched ** 2 + leak_rms ** 2 + pseudo ** 2)
     figures = {
         "amp1_uvrms": phases[0][0] * 1e6,
@@ -470,7 +488,10 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         "the switched input capacitance, the leakage's shot noise and the pseudo-resistors added.",
         f"Amplifier noise by device, phase {worst + 1} (the larger), folded and input-referred:",
         *share_report(shares, amp),
-        f"Summing-node currents, into p and n: {leaks[0] * 1e12:.3f} and {leaks[1] * 1e12:.3f} pA "
-        f"net, {gross[0] * 1e12:.3f} and {gross[1] * 1e12:.3f} pA gross",
+        f"Leakage into summing nodes p and n: {leaks[0] * 1e12:.3f} and {leaks[1] * 1e12:.3f} pA net, "
+        f"{gross[0] * 1e12:.3f} and {gross[1] * 1e12:.3f} pA gross",
+        f"Summing nodes above their outputs at the equilibrium: {levels[0] * 1e3:.2f} and "
+        f"{levels[1] * 1e3:.2f} mV; the closed-loop operating point, solved to 10 mV, gave "
+        f"{loose[0] * 1e3:.2f} and {loose[1] * 1e3:.2f} mV",
     ]
     return figures, report

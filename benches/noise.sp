@@ -87,26 +87,33 @@ let sump = 0
 let sumn = 0
 let levelp = 0
 let leveln = 0
+let common = 0
+let forced_sump = 0
+let forced_sumn = 0
+let forced_outp = 0
+let forced_outn = 0
 let stackp = 0
 let stackn = 0
+let sourcep = 0
+let sourcen = 0
 let compp = 0
 let compn = 0
+let copyp = 0
+let copyn = 0
 let tail_vds = 0
 let tail_vdss = 0
-let common = 0
 let cin = 0
 let ctot1 = 0
 let ctot2 = 0
 let con = 0
 let coff = 0
-let copyp = 0
-let copyn = 0
 let ipos = 0
 let ineg = 0
 
 * CLOSED-LOOP OPERATING POINT
 * The summing nodes carry pA through TOhm, so the model's current rounding moves them by mV
-* between Newton iterations; this operating point alone is solved to 10 mV of node voltage.
+* between Newton iterations. This operating point alone is solved to 10 mV of node voltage,
+* and serves only as the start of the search below.
 option reltol=1e-3 vntol=1e-2 itl1=2000
 op
 let temp_c = v(tnode)
@@ -115,26 +122,63 @@ let sump = v(xch.sump)
 let sumn = v(xch.sumn)
 let levelp = v(outp)
 let leveln = v(outn)
-* The stack currents are magnitudes, since PSP reports ids for its own source and drain; the
-* gate current of the compensation device is positive out of its gate, drawn from the node.
-let stackp = abs(@n.xch.xprp.xp1.nsg13_lv_pmos[ids])
-let stackn = abs(@n.xch.xprn.xp1.nsg13_lv_pmos[ids])
-let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
-let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
-let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
-let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
 let common = (sump + sumn)/2
 destroy all
 option reltol=1e-4 vntol=1e-5 itl1=100
 
-* DRIVEN SUMMING NODES
-alter vcmd dc = $&common
+* SUMMING-NODE EQUILIBRIUM
+* Both summing nodes are driven at one level and solved in full, and the level is moved by
+* secant steps until the drives supply no current, as in the closed loop. The leakage moves
+* with the level by about 0.1 pA/mV, so a few mV matter.
 alter rdp resistance = 1
 alter rdn resistance = 1
-alter vprpa dc = $&sump
-alter vprpb dc = $&leveln
-alter vprna dc = $&sumn
-alter vprnb dc = $&levelp
+let rounds = 0
+let level_a = common
+alter vcmd dc = $&level_a
+op
+let source_a = i(vsp) + i(esn)
+destroy all
+let level_b = level_a + 2e-3
+let source_b = 0
+let settled = 0
+while rounds < 5
+  alter vcmd dc = $&level_b
+  op
+  let source_b = i(vsp) + i(esn)
+  let forced_sump = v(xch.sump)
+  let forced_sumn = v(xch.sumn)
+  let forced_outp = v(outp)
+  let forced_outn = v(outn)
+  let stackp = abs(@n.xch.xprp.xp1.nsg13_lv_pmos[ids])
+  let stackn = abs(@n.xch.xprn.xp1.nsg13_lv_pmos[ids])
+  let sourcep = i(vsp)
+  let sourcen = i(esn)
+  let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
+  let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
+  let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
+  let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
+  destroy all
+  let rounds = rounds + 1
+  if abs(source_b) < 0.01*(stackp + stackn)
+    let settled = 1
+    break
+  end
+  let level_c = level_b - source_b*(level_b - level_a)/(source_b - source_a)
+  let level_a = level_b
+  let source_a = source_b
+  let level_b = level_c
+end
+let common = level_b
+if settled = 0
+  echo "Error: noise: the summing nodes' equilibrium was not found in $&rounds rounds"
+end
+
+* PSEUDO-RESISTOR COPIES
+* held at the equilibrium's levels, where the channel's stacks carry the leakage
+alter vprpa dc = $&forced_sump
+alter vprpb dc = $&forced_outn
+alter vprna dc = $&forced_sumn
+alter vprnb dc = $&forced_outp
 
 * CAPACITANCES
 * phase 1, then phase 2 with every switch of the copy open
@@ -210,8 +254,14 @@ echo "sump_v = $&sump" >> params.txt
 echo "sumn_v = $&sumn" >> params.txt
 echo "outp_v = $&levelp" >> params.txt
 echo "outn_v = $&leveln" >> params.txt
+echo "forced_sump_v = $&forced_sump" >> params.txt
+echo "forced_sumn_v = $&forced_sumn" >> params.txt
+echo "forced_outp_v = $&forced_outp" >> params.txt
+echo "forced_outn_v = $&forced_outn" >> params.txt
 echo "stackp_a = $&stackp" >> params.txt
 echo "stackn_a = $&stackn" >> params.txt
+echo "sourcep_a = $&sourcep" >> params.txt
+echo "sourcen_a = $&sourcen" >> params.txt
 echo "compp_a = $&compp" >> params.txt
 echo "compn_a = $&compn" >> params.txt
 echo "copyp_a = $&copyp" >> params.txt

@@ -334,6 +334,13 @@ def test_stack_current_follows_the_levels():
     assert fold_noise.stack_current(-2e-12, 0.57, 0.54) == 2e-12
 
 
+def test_node_leakage():
+    # the stack takes 2.3 pA out and the drive supplies 0.3 pA (its ngspice current is negative)
+    assert fold_noise.node_leakage(2.3e-12, -0.3e-12, 0.57, 0.54) == pytest.approx(2.0e-12)
+    assert fold_noise.node_leakage(2.3e-12, -0.3e-12, 0.54, 0.57) == pytest.approx(-2.6e-12)
+    assert fold_noise.node_leakage(2.3e-12, 0.3e-12, 0.57, 0.54) == pytest.approx(2.6e-12)
+
+
 def test_gross_current_adds_the_compensation():
     # 2.5 pA in from the pair, 0.5 pA out through the compensation, 2 pA on through the stack
     assert fold_noise.gross_current(2e-12, 0.5e-12) == pytest.approx(3e-12)
@@ -352,8 +359,10 @@ PARAMS = {
     "fchop_hz": 50e3, "temp_c": 27.0, "cin_f": CIN, "ctot1_f": 303e-12, "ctot2_f": 303.3e-12,
     "con_f": 52e-15, "coff_f": 4e-15, "drive_v": 5e-3, "iplus_a": -68e-12, "iminus_a": 76e-12,
     "sump_v": 0.570, "sumn_v": 0.571, "outp_v": 0.540, "outn_v": 0.542,
-    "stackp_a": 2.2e-12, "stackn_a": 0.9e-12, "compp_a": 0.5e-12, "compn_a": 0.5e-12,
-    "copyp_a": 2e-12, "copyn_a": 1e-12, "tail_vds_v": 0.2125, "tail_vdss_v": 0.1425,
+    "forced_sump_v": 0.5705, "forced_sumn_v": 0.5705, "forced_outp_v": 0.5395, "forced_outn_v": 0.5415,
+    "stackp_a": 2.01e-12, "stackn_a": 0.99e-12, "sourcep_a": -0.01e-12, "sourcen_a": 0.01e-12,
+    "compp_a": 0.5e-12, "compn_a": 0.5e-12, "copyp_a": 2.03e-12, "copyn_a": 0.98e-12,
+    "tail_vds_v": 0.2125, "tail_vdss_v": 0.1425,
 }
 
 
@@ -453,11 +462,12 @@ def test_estimate_takes_worst_phase(tmp_path, amp1, amp2):
 @pytest.mark.parametrize("swap", [False, True])
 def test_estimate_takes_larger_node(tmp_path, swap):
     # node n leaks 4 pA and sits 40 mV above its output, whichever side the file names first
-    params = dict(PARAMS, stackn_a=4e-12, copyn_a=4e-12, sumn_v=0.580)
+    params = dict(PARAMS, stackn_a=3.99e-12, copyn_a=4e-12, forced_outp_v=0.5305)
     if swap:
-        for p, n in (("stackp_a", "stackn_a"), ("copyp_a", "copyn_a"), ("compp_a", "compn_a")):
-            params[p], params[n] = params[n], params[p]
-        params["sump_v"], params["sumn_v"] = params["sumn_v"] + 0.002, params["sump_v"] - 0.002
+        for name in ("stack", "source", "comp", "copy"):
+            params[f"{name}p_a"], params[f"{name}n_a"] = params[f"{name}n_a"], params[f"{name}p_a"]
+        params["forced_outp_v"], params["forced_outn_v"] = (
+            params["forced_outn_v"], params["forced_outp_v"])
     figures, _ = fold_noise.noise_figures(*noise_files(tmp_path, params=params))
     assert figures["leak_pa"] == pytest.approx(4.0)
     assert figures["leak_gross_pa"] == pytest.approx(5.0)
@@ -465,17 +475,20 @@ def test_estimate_takes_larger_node(tmp_path, swap):
 
 
 def test_summing_node_below_its_output(tmp_path):
-    params = dict(PARAMS, sump_v=0.520, sumn_v=0.530)
+    # node p sits 20 mV under its output, so its stack feeds it 2 pA against the compensation
+    params = dict(PARAMS, forced_sump_v=0.5215, forced_outp_v=0.5605, stackp_a=2e-12,
+                  sourcep_a=0.0, sourcen_a=0.0, stackn_a=1e-12, copyp_a=2e-12)
     figures, _ = fold_noise.noise_figures(*noise_files(tmp_path, params=params))
-    assert figures["sum_dc_mv"] == pytest.approx(-22.0)
+    assert figures["sum_dc_mv"] == pytest.approx(-20.0)
     assert figures["leak_pa"] == pytest.approx(2.0)
-    # the stack now feeds the node, against the compensation: 1.5 pA and 0.5 pA gross at node p
+    # 1.5 pA and 0.5 pA gross at node p, 1.5 pA and 0.5 pA at node n
     assert figures["leak_gross_pa"] == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"copyp_a": 1.5e-12}, "further apart than the operating point"),
-    ({"stackn_a": 2e-12}, "further apart than the operating point"),
+    ({"copyp_a": 1.5e-12}, "not at the operating point"),
+    ({"copyn_a": 1.98e-12}, "not at the operating point"),
+    ({"sourcep_a": 0.2e-12}, "not at their equilibrium"),
     ({"ctot1_f": 299e-12}, "is not above Cin"),
     ({"coff_f": 60e-15}, "gate capacitance"),
     ({"iplus_a": 76e-12, "iminus_a": -68e-12}, "does not follow the drive"),
