@@ -39,3 +39,19 @@ test:
 
 clean:
 	rm -rf build
+
+# RUNS OUTSIDE CI
+# The main bench (the whole macro with a 1 kHz tone) at typical, built from a fresh clone.
+.PHONY: function crossings startup-mismatch
+function: all
+	signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C --out build/signoff/function
+
+# Each block's shortest bench at corners that cross the locked ones.
+crossings: all
+	signoff sim signoff/extra/crossings.toml bias_start clkgen low_corner loops restart gain \
+	  -j $(or $(JOBS),4) --out build/signoff/crossings
+
+# The startup bench in 10 mismatch samples at typical.
+startup-mismatch: all
+	signoff sim signoff/extra/startup_mismatch.toml startup -j $(or $(JOBS),4) \
+	  --out build/signoff/startup_mismatch

@@ -13,7 +13,10 @@ vben benr 0 {vdd}
 xdrv_ben ben benr vdd 0 sg13g2_buf_2
 vrst rstr 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
 xdrv_rst rst rstr vdd 0 sg13g2_buf_2
-vchop chopr 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
+* chop from a PWL whose 0.5 ns edges are cut into five segments with breakpoints after them: with
+* a pulse source, one of two mismatch samples at typ_1p20V_27C stopped with "timestep too small"
+* 1 ns into a rising chop edge at 270 us
+.include $ROOT/benches/chop.sp
 xdrv_chop chop chopr vdd 0 sg13g2_buf_2
 
 * ELECTRODES

@@ -16,9 +16,12 @@ SHARE_FIGURES = 3
 COPY_TOLERANCE = 0.05
 COPY_FLOOR_A = 0.05e-12
 BALANCE = 0.02  # drive current left at the equilibrium, of the leakage
+# the solver resolves the drives' current at the driven summing nodes to about 0.5 pA each
+# (two levels 1 uV apart gave 0.4 and -0.2 pA), so less than this is taken as balanced
+RESOLUTION_A = 1e-12
 PARAMETERS = (
     "fchop_hz", "temp_c", "cin_f", "ctot1_f", "ctot2_f", "con_f", "coff_f",
-    "drive_v", "iplus_a", "iminus_a", "sump_v", "sumn_v", "outp_v", "outn_v",
+    "drive_v", "iplus_a", "iminus_a",
     "forced_sump_v", "forced_sumn_v", "forced_outp_v", "forced_outn_v",
     "stackp_a", "stackn_a", "sourcep_a", "sourcen_a", "compp_a", "compn_a",
     "copyp_a", "copyn_a", "tail_vds_v", "tail_vdss_v",
@@ -435,7 +438,7 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         gross.append(gross_current(leak, params[f"comp{side}_a"]))
         levels.append(summing - output)
     left = params["sourcep_a"] + params["sourcen_a"]
-    if abs(left) > BALANCE * (abs(leaks[0]) + abs(leaks[1])):
+    if abs(left) > max(BALANCE * (abs(leaks[0]) + abs(leaks[1])), RESOLUTION_A):
         raise ValueError(
             f"{params_path}: the drives still supply {left:.6g} A against {leaks[0]:.6g} and "
             f"{leaks[1]:.6g} A of leakage, so the summing nodes are not at their equilibrium")
@@ -453,7 +456,6 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
     if not (vds > 0 and vdss > 0):
         raise ValueError(f"{params_path}: tail vds {vds:.6g} V and vdss {vdss:.6g} V must be positive")
 
-    loose = (params["sump_v"] - params["outn_v"], params["sumn_v"] - params["outp_v"])
     total = math.sqrt(amp ** 2 + switched ** 2 + leak_rms ** 2 + pseudo ** 2)
     figures = {
         "amp1_uvrms": phases[0][0] * 1e6,
@@ -491,7 +493,6 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         f"Leakage into summing nodes p and n: {leaks[0] * 1e12:.3f} and {leaks[1] * 1e12:.3f} pA net, "
         f"{gross[0] * 1e12:.3f} and {gross[1] * 1e12:.3f} pA gross",
         f"Summing nodes above their outputs at the equilibrium: {levels[0] * 1e3:.2f} and "
-        f"{levels[1] * 1e3:.2f} mV; the closed-loop operating point, solved to 10 mV, gave "
-        f"{loose[0] * 1e3:.2f} and {loose[1] * 1e3:.2f} mV",
+        f"{levels[1] * 1e3:.2f} mV",
     ]
     return figures, report

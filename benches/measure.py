@@ -215,8 +215,24 @@ def ripple_mvpp(t, vout, edges):
 
 # TONES
 
-def _fit_tones(t, v, freqs, drift):
-    """Least-squares fit of an offset, a sine at each frequency and an optional ramp."""
+# time constants tried for a settling term: from a few chop periods to past a whole record;
+# the best of the grid is then narrowed between its neighbours by golden-section steps
+SETTLE_TAUS = np.geomspace(20e-6, 5e-3, 61)
+SETTLE_STEPS = 40
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+
+def _solve(basis, v, terms, freqs):
+    solution, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < terms:
+        raise ValueError(f"samples cannot resolve tones at {freqs} Hz")
+    residual = v - basis @ solution
+    return solution, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def _fit_tones(t, v, freqs, drift, settle=False):
+    """Least-squares fit of an offset, a sine at each frequency, an optional ramp and an
+    optional settling exponential, whose time constant is the best of SETTLE_TAUS."""
     t, v = _series(t, ("signal", v))
     freqs = [float(freq) for freq in freqs]
     if not freqs or any(not freq > 0 for freq in freqs):
@@ -224,7 +240,7 @@ def _fit_tones(t, v, freqs, drift):
     if len(set(freqs)) != len(freqs):
         raise ValueError(f"tone frequencies {freqs} repeat")
     count = len(t)
-    terms = 1 + 2 * len(freqs) + (1 if drift else 0)
+    terms = 1 + 2 * len(freqs) + (1 if drift else 0) + (1 if settle else 0)
     if count <= terms:
         raise ValueError(f"{count} samples cannot fit {len(freqs)} tones with {terms} terms")
 
@@ -240,14 +256,26 @@ def _fit_tones(t, v, freqs, drift):
         columns += [np.cos(phase), np.sin(phase)]
     if drift:
         columns.append((t - t.mean()) / (t[-1] - t[0]))
-    basis = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
-    if rank < terms:
-        raise ValueError(f"samples cannot resolve tones at {freqs} Hz")
-    residual = v - basis @ solution
+    if settle:
+        def fit(log_tau):
+            settling = np.exp(-(t - t[0]) / math.exp(log_tau))
+            return _solve(np.column_stack(columns + [settling]), v, terms, freqs)
+
+        logs = np.log(SETTLE_TAUS)
+        best = min(range(len(logs)), key=lambda index: fit(logs[index])[1])
+        low, high = logs[max(best - 1, 0)], logs[min(best + 1, len(logs) - 1)]
+        for _ in range(SETTLE_STEPS):
+            left, right = high - GOLDEN * (high - low), low + GOLDEN * (high - low)
+            if fit(left)[1] < fit(right)[1]:
+                high = right
+            else:
+                low = left
+        solution, residual = fit((low + high) / 2)
+    else:
+        solution, residual = _solve(np.column_stack(columns), v, terms, freqs)
     amplitudes = [math.hypot(solution[1 + 2 * index], solution[2 + 2 * index])
                   for index in range(len(freqs))]
-    return amplitudes, float(np.sqrt(np.mean(residual ** 2)))
+    return amplitudes, residual
 
 
 def _fit_tone(t, v, freq, drift):
@@ -260,8 +288,9 @@ def tone_amplitude(t, v, freq, drift=False):
     return amplitude
 
 
-def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level, others=()):
-    """Gain at freq over whole chop periods; tones at others are fitted alongside."""
+def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level, others=(), settle=False):
+    """Gain at freq over whole chop periods; tones at others are fitted alongside, and with
+    settle an exponential settling of each signal too."""
     t, vin, vout, chop = _series(t, ("vin", vin), ("vout", vout), ("chop", chop))
     if t_start < t[0] or t_stop > t[-1]:
         raise ValueError(
@@ -286,8 +315,8 @@ def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level, others=()):
     centres, averages_in = period_averages(t, vin, edges)
     _, averages_out = period_averages(t, vout, edges)
     tones = [freq, *others]
-    amplitudes_in, residual_in = _fit_tones(centres, averages_in, tones, drift=True)
-    amplitudes_out, _ = _fit_tones(centres, averages_out, tones, drift=True)
+    amplitudes_in, residual_in = _fit_tones(centres, averages_in, tones, drift=True, settle=settle)
+    amplitudes_out, _ = _fit_tones(centres, averages_out, tones, drift=True, settle=settle)
     amplitude_in, amplitude_out = amplitudes_in[0], amplitudes_out[0]
     if not amplitude_in > 0 or residual_in > 0.05 * amplitude_in:
         raise ValueError(

@@ -26,13 +26,15 @@ chp outp 0 1
 chn outn 0 1
 
 * SUMMING-NODE DRIVE
-* 1e18 Ohm leaves the channel at its own closed-loop operating point; 1 Ohm then drives the
-* summing nodes in opposite directions around the common mode found there
-vcmd cmd 0 0.4
+* 1 Ohm drives both summing nodes at the channel's vcm plus the offset of vcmd, which the search
+* below moves to the summing nodes' own equilibrium; vsp then moves them in opposite directions
+* around it
+ecmd cmdb 0 xch.vcm 0 1
+vcmd cmd cmdb 0
 vsp drvp cmd dc 0 ac 1 pwl(0 0 1u 0)
 esn drvn cmd drvp cmd -1
-rdp drvp xch.sump 1e18 noisy=0
-rdn drvn xch.sumn 1e18 noisy=0
+rdp drvp xch.sump 1 noisy=0
+rdn drvn xch.sumn 1 noisy=0
 
 * PSEUDO-RESISTORS AT THE OPERATING POINT
 * copies of the channel's stacks on its own gate line, their ends held at the channel's summing
@@ -83,11 +85,6 @@ let drive = 5e-3
 * results live in the constant plot, which destroy all keeps
 let temp_c = 0
 let supply = 0
-let sump = 0
-let sumn = 0
-let levelp = 0
-let leveln = 0
-let common = 0
 let forced_sump = 0
 let forced_sumn = 0
 let forced_outp = 0
@@ -109,42 +106,39 @@ let con = 0
 let coff = 0
 let ipos = 0
 let ineg = 0
-
-* CLOSED-LOOP OPERATING POINT
-* The summing nodes carry pA through TOhm, so the model's current rounding moves them by mV
-* between Newton iterations. This operating point alone is solved to 10 mV of node voltage,
-* and serves only as the start of the search below.
-option reltol=1e-3 vntol=1e-2 itl1=2000
-op
-let temp_c = v(tnode)
-let supply = v(vdd)
-let sump = v(xch.sump)
-let sumn = v(xch.sumn)
-let levelp = v(outp)
-let leveln = v(outn)
-let common = (sump + sumn)/2
-destroy all
-option reltol=1e-4 vntol=1e-5 itl1=100
+let rounds = 0
+let settled = 0
+let level_a = 0
+let level_b = 0
+let level_c = 0
+let source_a = 0
+let source_b = 0
 
 * SUMMING-NODE EQUILIBRIUM
-* Both summing nodes are driven at one level and solved in full, and the level is moved by
-* secant steps until the drives supply no current, as in the closed loop. The leakage moves
-* with the level by about 0.1 pA/mV, so a few mV matter.
-alter rdp resistance = 1
-alter rdn resistance = 1
-let rounds = 0
-let level_a = common
-alter vcmd dc = $&level_a
-op
-let source_a = i(vsp) + i(esn)
-destroy all
-let level_b = level_a + 2e-3
-let source_b = 0
-let settled = 0
-while rounds < 5
-  alter vcmd dc = $&level_b
+* The summing nodes carry pA through TOhm, near the solver's current tolerance, so Newton on the
+* closed loop wanders by mV and fails at some corners. Instead both summing nodes are driven
+* through 1 Ohm at one level, which every corner solves in full, and the level is moved until
+* the drives supply no current, as in the closed loop. The search starts at vcm, where the
+* output CMFB holds the outputs and the pseudo-resistors carry nearly nothing, steps up by
+* 30 mV until the drive current changes sign, then narrows the bracket by false position
+* (Illinois). The leakage moves with the level by about 0.2 pA/mV, so a few mV matter. The drive current is resolved only to about 0.5 pA:
+* two levels 1 uV apart gave 0.4 and -0.2 pA at typ_1p20V_27C, with reltol at 1e-4 or 1e-6.
+* So the search also ends once the bracket is 20 uV wide, and the post script accepts what the
+* drives supply there within that resolution.
+option abstol=1e-13
+let phase = 1
+let level_t = 0
+let source_t = 0
+let level_top = 0.3
+let same_side = 0
+let vcm_level = 0
+while rounds < 24
+  alter vcmd dc = $&level_t
   op
-  let source_b = i(vsp) + i(esn)
+  let source_t = i(vsp) + i(esn)
+  let temp_c = v(tnode)
+  let supply = v(vdd)
+  let vcm_level = v(xch.vcm)
   let forced_sump = v(xch.sump)
   let forced_sumn = v(xch.sumn)
   let forced_outp = v(outp)
@@ -159,19 +153,66 @@ while rounds < 5
   let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
   destroy all
   let rounds = rounds + 1
-  if abs(source_b) < 0.01*(stackp + stackn)
+  echo "noise: search round $&rounds, vcm plus $&level_t V, drive $&source_t A"
+  if abs(source_t) < 0.01*(stackp + stackn)
     let settled = 1
     break
   end
-  let level_c = level_b - source_b*(level_b - level_a)/(source_b - source_a)
-  let level_a = level_b
-  let source_a = source_b
-  let level_b = level_c
+  if phase = 1
+    let level_a = level_t
+    let source_a = source_t
+    let level_t = level_t + 0.03
+    let phase = 2
+  else
+    if phase = 2
+      if source_t*source_a > 0
+        let level_a = level_t
+        let source_a = source_t
+        let level_t = level_t + 0.03
+        if level_t > level_top
+          break
+        end
+      else
+        let level_b = level_t
+        let source_b = source_t
+        let phase = 3
+      end
+    else
+      * false position; a point kept twice in a row has its current halved (Illinois)
+      if source_t*source_a > 0
+        let level_a = level_t
+        let source_a = source_t
+        if same_side < 0
+          let source_b = source_b/2
+        end
+        let same_side = -1
+      else
+        let level_b = level_t
+        let source_b = source_t
+        if same_side > 0
+          let source_a = source_a/2
+        end
+        let same_side = 1
+      end
+    end
+    if phase = 3
+      if abs(level_b - level_a) < 20e-6
+        let settled = 1
+        break
+      end
+      let level_t = (level_a*source_b - level_b*source_a)/(source_b - source_a)
+    end
+  end
 end
-let common = level_b
 if settled = 0
   echo "Error: noise: the summing nodes' equilibrium was not found in $&rounds rounds"
 end
+* from here the drive is a fixed level: with the drive still following vcm, the transient below
+* ran past 8 CPU minutes at typ_1p20V_27C before it was stopped, against 2.2 minutes for the
+* whole bench with a fixed level
+let level_fixed = vcm_level + level_t
+alter ecmd gain = 0
+alter vcmd dc = $&level_fixed
 
 * PSEUDO-RESISTOR COPIES
 * held at the equilibrium's levels, where the channel's stacks carry the leakage
@@ -250,10 +291,6 @@ echo "coff_f = $&coff" >> params.txt
 echo "drive_v = $&drive" >> params.txt
 echo "iplus_a = $&ipos" >> params.txt
 echo "iminus_a = $&ineg" >> params.txt
-echo "sump_v = $&sump" >> params.txt
-echo "sumn_v = $&sumn" >> params.txt
-echo "outp_v = $&levelp" >> params.txt
-echo "outn_v = $&leveln" >> params.txt
 echo "forced_sump_v = $&forced_sump" >> params.txt
 echo "forced_sumn_v = $&forced_sumn" >> params.txt
 echo "forced_outp_v = $&forced_outp" >> params.txt

@@ -41,10 +41,10 @@ def window_edges(data, t_start, t_stop):
     return measure.edges_in_window(edges, t_start, t_stop)
 
 
-def tone_gain(data, input_name, freq, t_start, t_stop, others=()):
+def tone_gain(data, input_name, freq, t_start, t_stop, others=(), settle=False):
     level = logic_level(data["chop"], "chop")
     return measure.gain_db(data["time"], data[input_name], data["vout"], data["chop"],
-                           freq, t_start, t_stop, level, others)
+                           freq, t_start, t_stop, level, others, settle)
 
 
 # BENCHES
@@ -197,14 +197,17 @@ def powerdown(options):
 
 def cmrr(options):
     # The common-mode tone sits at --freq and the differential one at --dm-freq, in one record,
-    # so each gain is fitted with the other tone alongside.
+    # so each gain is fitted with the other tone alongside. In mismatch samples the output
+    # offset still settles after reset, by up to 0.14 V with a time constant near 0.3 ms in the
+    # window, which a ramp alone leaves in the 1 kHz fit; so a settling exponential is fitted
+    # too.
     data = load(options.file, ("time", "chop", "vin", "vcmin", "vout"))
     if options.dm_freq == options.freq:
         raise ValueError(f"the two tones must differ, both are at {options.freq:.6g} Hz")
     gain_dm = tone_gain(data, "vin", options.dm_freq, options.t_start, options.t_stop,
-                        others=(options.freq,))
+                        others=(options.freq,), settle=True)
     gain_cm = tone_gain(data, "vcmin", options.freq, options.t_start, options.t_stop,
-                        others=(options.dm_freq,))
+                        others=(options.dm_freq,), settle=True)
     return {"gain_dm_db": gain_dm, "gain_cm_db": gain_cm, "cmrr_db": gain_dm - gain_cm}
 
 

@@ -40,7 +40,7 @@ rready ready 0 1g
 xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
 
 .save i(vdd) v(chop) v(enable) v(ready)
-.tran 1n 0.595m 0 200n
+.tran 1n 0.6m 0 200n
 
 .control
 * Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by

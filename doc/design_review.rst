@@ -4,7 +4,10 @@ Design review
 The plan of the channel was reviewed before design by working concrete cases through it at the
 worst corners. Each finding below is kept with its failing case, its severity, the fix taken (or
 the reason for none) and the bench or run that covers it. Rows R11 and R12 came from a second
-reading of the plan and the specification, with nothing simulated.
+reading of the plan and the specification, with nothing simulated. Rows R13 to R24 came from the
+second round of the review, after the first transistor-level cut had run in CI on a fresh clone
+and single devices had been measured in ``.op`` and ``.noise``; where a later row changes an
+earlier fix, the earlier row says so.
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +25,16 @@ reading of the plan and the specification, with nothing simulated.
        3 uVrms. Held-phase ``.noise`` shows none of it.
      - blocking
      - Topology kept as specified. Cg is held under 50 fF (input pair of 5 um2 each, narrow
-       chopper switches) and Cin is 20 pF. The noise estimate carries the resistor and its
-       thermal noise with Cg taken from the simulated netlist. The noise row stays unmet and
-       open, with its attempts in ``doc/noise_attempts.rst``.
+       chopper switches) and Cin went from 20 pF to 300 pF (R16). The noise estimate carries the
+       resistor and its thermal noise with Cg taken from the simulated netlist. The noise row
+       stays unmet and open, with its three attempts in ``doc/noise_attempts.rst``.
      - noise bench (prints the estimate and each part, Cg, and the resistor measured by a
        chopped transient); the folding tests in ``tests/test_fold_noise.py``
    * - R2
      - The same resistor shunts the summing nodes and lowers the loop gain below a few tens of
        Hz, so a large Cg costs 1 kHz gain at the slow corners.
      - blocking
-     - Cg under 50 fF with Cin of 20 pF.
+     - Cg under 50 fF with Cin of 300 pF, where the resistor's shunt corner is under 1 Hz.
      - gain and function rows, chopped transients that see the switched capacitance
    * - R3
      - A reset that only shorted Cf would close the main loop at a feedback factor near 1 with
@@ -47,9 +50,8 @@ reading of the plan and the specification, with nothing simulated.
      - serious
      - Every analog branch is cut by a short-channel header or footer, chop is gated at the
        first gate of the clock generator, and control lines are held at defined levels.
-     - powerdown row, from a transient with chop running; it is missed at 220 nA, the
-       sequencer's leakage (``doc/failures/powerdown_sequencer.rst``), and stands in
-       ``signoff/pending``
+     - powerdown row, from a transient with chop running; the first cut missed it at 220 nA,
+       the sequencer's leakage, which R20 mends (``doc/failures/powerdown_sequencer.rst``)
    * - R5
      - A drift applied before the run sits across the electrode itself, and a drift stepped
        after ready asks volts of the output. The electrode node also had no DC path.
@@ -62,14 +64,16 @@ reading of the plan and the specification, with nothing simulated.
        loop bandwidth at slow_1p08V_70C.
      - serious
      - Cm is sized from the simulated pair at slow_1p08V_70C; the loop crossing is checked there.
-     - passband row; loops bench; the ripple row, which the worst mismatch samples miss
+     - passband row; loops bench; the ripple row at 30 samples
        (``doc/failures/ripple_mismatch.rst``)
    * - R7
      - vcm runs from about 0.38 V to 0.8 V over the corners, where short-channel NMOS switches
        have no overdrive.
      - serious
-     - Chopper and reset NMOS at L = 0.5 um, with a PMOS half in the chopper for the high-vcm
-       corners.
+     - First cut: chopper and reset NMOS at L = 0.5 um, with a PMOS half in the chopper for the
+       high-vcm corners. Reversed by R13: NMOS at L = 0.13 um, buying on-resistance with width,
+       and no PMOS half; vcm is at most 0.66 V (fast_1p32V_70C), so the NMOS keeps 0.66 V of
+       gate drive.
      - gain and noise rows at every corner
    * - R8
      - A pseudo-resistor of many squares with its wells on its own sources puts its well
@@ -96,11 +100,10 @@ reading of the plan and the specification, with nothing simulated.
        towards volts, and an output reaches a rail about 100 ms after ready, while every bench
        of a few ms passes.
      - serious
-     - Still open. The stack measures 0.13 TOhm at fast_1p32V_70C and 94 TOhm at slow_1p08V_0C,
-       so the case holds with more margin than it assumed, and the channel's DC operating point
-       already shows the summing nodes hundreds of mV from vcm from leakage alone
-       (``doc/failures/low_corner_leakage.rst``). A pseudo-resistor biased from a replica that
-       tracks the corners, and a mismatch row on imbalance current times resistance, are to come.
+     - Partly fixed. The pseudo-resistor gates now follow a pA replica bias (R18), so the
+       stacks' saturation current is 0.56 to 2.3 pA over the corners and an imbalance of 1 pA
+       moves a summing node by tens of mV, not volts. The mismatch row on imbalance current
+       times resistance is not built yet.
      - ``signoff/pending`` (imbalance_drift); low_corner bench
    * - R12
      - Reset joins the outputs, the summing nodes and the CMFB's own reference. cmfb_out then
@@ -109,6 +112,101 @@ reading of the plan and the specification, with nothing simulated.
        release for as long as R times Cin.
      - serious
      - Fixed. The reset switches are fed from vcmb, a buffer in the bias block that sources
-       4.5 uA and sinks 10 uA within 3 mV, and vcm feeds gates only. Mismatch samples on the
-       startup bench are not built yet.
-     - startup and function rows; ``signoff/pending`` (startup_mismatch)
+       4.5 uA and sinks 10 uA within 3 mV, and vcm feeds gates only.
+     - startup and function rows; the startup bench in 10 mismatch samples at typical,
+       ``make startup-mismatch``, outside CI (``doc/startup_mismatch.rst``)
+   * - R13
+     - On NMOS chopper switches and dummies at L = 0.5 um leak through their gates into the
+       summing nodes: with reset closed, 13 pA (typ_1p20V_27C) to 62 pA (fast_1p32V_70C) a
+       node. Through TOhm pseudo-resistors there is no operating point near vcm; low_corner
+       read its figure from ngspice's transient fallback.
+     - blocking
+     - Chopper and reset NMOS at L = 0.13 um (switches 1u/0.13u, dummies 0.5u/0.13u), PMOS
+       halves removed (their well junctions leaked about 0.3 pA each at slow_1p08V_70C), a
+       gate-current compensation device at each summing node, and the channel's wire loads
+       (R24) in place when the leakage is read.
+     - noise bench (leak_pa and leak_gross_pa, from the operating point at every corner);
+       low_corner at every corner from the circuit's own operating point
+       (``doc/failures/summing_node_operating_point.rst``)
+   * - R14
+     - The noise estimate left out the leakage's shot noise: 62 pA a node into 20 pF is about
+       16 uVrms.
+     - serious
+     - 2qI of each summing node's gross DC current (every current that meets there, the
+       compensation device's included) at the operating point, referred through Cin.
+     - noise bench (leak_uvrms); ``tests/test_fold_noise.py``
+   * - R15
+     - The kit's PMOS flicker corner lies at 150 to 400 kHz, above the 50 kHz chopper, so the
+       pair's flicker at 50 kHz and its odd harmonics folds into the band: about
+       sqrt(97/WL) uVrms for a device of WL um2, 4.4 uV at 5 um2.
+     - blocking for the noise row
+     - Pair kept near 5 um2 (10u/0.5u), Cin about 300 pF a side; the estimate prints each
+       device's share, largest first. With the switched capacitance against it, no pair area
+       brings the estimate near 3 uVrms at a channel area that a recording array can hold;
+       the row stays unmet with three recorded attempts, and the limit stays.
+     - noise bench (amp_uvrms and the three largest device shares); ``doc/noise_attempts.rst``
+   * - R16
+     - The switched input capacitance sets Cin: Cg 43.6 fF with Cin 20 pF gives 60 uVrms.
+     - blocking
+     - Cin = 100 Cf from identical 44.7 um by 44.7 um cap_cmim units, about 300 pF a side
+       (0.4 mm2 of MIM a channel).
+     - noise bench (switched_uvrms, cg_ff, noise_gain); README states Cin and the area
+   * - R17
+     - A small input pair misses the ripple row: at 1 um2 about 400 mVpp from the pair alone in
+       the worst of 30 samples, with the upper corner near 9 kHz.
+     - serious
+     - Pair near 5 um2; folded-cascode sinks 17u/4u and sources 6u/2u, long and wide; Miller
+       capacitors 8.4 pF so that the upper corner sits near its floor at slow_1p08V_70C.
+     - ripple row at 30 samples; passband row
+   * - R18
+     - A fixed pseudo-resistor stack cannot carry the leakage at slow_1p08V_0C: 0.1 to
+       0.27 pA drops 125 to 180 mV, lifts the input common mode and puts the tail in triode.
+     - blocking
+     - Pseudo-resistor gates driven from a replica fed with 1 nA scaled from the bias, so each
+       stack's saturation current follows the corner (0.56 to 2.3 pA); vcm lowered by about
+       20 mV for the tail's margin at the higher summing-node level.
+     - noise and loops benches print sum_dc_mv and tail_margin_mv at every corner; the own row
+       tail_margin (at least 50 mV); low_corner
+   * - R19
+     - With Cin at 300 pF the electrode's 8.2 nF takes about 0.3 dB from the source.
+     - serious, if gain were read from the source
+     - Gain is defined at the channel's pins, as the benches measure it; the README gives the
+       gain at the pins and the electrode's divider from the source.
+     - gain and function rows; README
+   * - R20
+     - The sequencer's kit cells leak about 190 nA in power-down at fast_1p32V_70C.
+     - serious
+     - Sequencer on a rail behind a header switched by enable, its reset held until the rail is
+       up, always-on holds on bias_en (low), rst (high) and ready (low), and a clock gate that
+       stops it once ready is high.
+     - powerdown row; restart bench (own rows restart_ready and restart_again)
+   * - R21
+     - Bench drives made ngspice stop at lines that only drive gates, and the stops were
+       listed against the sign-off tool.
+     - serious
+     - Kit buffer cells on every control pin; PWL chop and enable edges in the macro decks;
+       ``uic`` and ``rshunt`` removed where the circuit has an operating point; each deck run at
+       all four corners; no pending row that blames the sign-off tool.
+     - every row measured at every corner in CI (``doc/failures/solver_stops.rst``)
+   * - R22
+     - A bench printed its starting value when its measurements failed (the loops bench printed
+       1000 degrees at slow_1p08V_0C).
+     - serious
+     - Every bench prints a figure only once its measurement succeeded; a failed search or
+       analysis prints an error and no figure.
+     - loops and low_corner at every corner; the noise bench's search; the post-script tests
+   * - R23
+     - The sign-off run took about 300 CPU minutes, twice what a 2-core runner can give.
+     - serious
+     - Whole-macro decks at ``reltol=1e-4 trtol=7``, with reltol loosened once the sequencer's
+       clock gate has stopped it; function ends one tone period after ready; power averages ten
+       chop periods; passband and cmrr in one multi-tone transient each; only read nodes saved.
+     - ``.ci/run`` prints the run's CPU total; README gives the figure of the CI run
+   * - R24
+     - The schematic carried no wire loads, so Cg, the summing nodes and the phase lines were
+       optimistic.
+     - serious
+     - Estimated wire capacitors (kit ``cparasitic``) on the summing nodes, input gates,
+       chopper phase lines, first-stage outputs and Miller nodes, each with its route estimate
+       at 0.17 fF/um beside it; they leave a block once it is drawn.
+     - noise bench's Cg and cp_ff; extracted figures once the core is drawn

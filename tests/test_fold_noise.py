@@ -358,7 +358,6 @@ CIN = 300e-12
 PARAMS = {
     "fchop_hz": 50e3, "temp_c": 27.0, "cin_f": CIN, "ctot1_f": 303e-12, "ctot2_f": 303.3e-12,
     "con_f": 52e-15, "coff_f": 4e-15, "drive_v": 5e-3, "iplus_a": -68e-12, "iminus_a": 76e-12,
-    "sump_v": 0.570, "sumn_v": 0.571, "outp_v": 0.540, "outn_v": 0.542,
     "forced_sump_v": 0.5705, "forced_sumn_v": 0.5705, "forced_outp_v": 0.5395, "forced_outn_v": 0.5415,
     "stackp_a": 2.01e-12, "stackn_a": 0.99e-12, "sourcep_a": -0.01e-12, "sourcen_a": 0.01e-12,
     "compp_a": 0.5e-12, "compn_a": 0.5e-12, "copyp_a": 2.03e-12, "copyn_a": 0.98e-12,
@@ -488,7 +487,8 @@ def test_summing_node_below_its_output(tmp_path):
 @pytest.mark.parametrize("change, message", [
     ({"copyp_a": 1.5e-12}, "not at the operating point"),
     ({"copyn_a": 1.98e-12}, "not at the operating point"),
-    ({"sourcep_a": 0.2e-12}, "not at their equilibrium"),
+    ({"sourcep_a": 1.2e-12}, "not at their equilibrium"),
+    ({"sourcen_a": -1.2e-12}, "not at their equilibrium"),
     ({"ctot1_f": 299e-12}, "is not above Cin"),
     ({"coff_f": 60e-15}, "gate capacitance"),
     ({"iplus_a": 76e-12, "iminus_a": -68e-12}, "does not follow the drive"),

@@ -184,6 +184,21 @@ def test_tone_amplitude_with_drift():
         measure.tone_amplitude(t[:40], v[:40], 1e3)
 
 
+def test_tone_amplitude_with_settling():
+    t = np.linspace(0, 1e-3, 201)
+    for tau in (0.3e-3, 60e-6):
+        v = 0.2 + 5e-3 * np.sin(2 * np.pi * 2e3 * t) + 0.14 * np.exp(-t / tau) + 1e-4 * np.cos(
+            2 * np.pi * 1e3 * t + 0.4)
+        amplitudes, _ = measure._fit_tones(t, v, [1e3, 2e3], drift=True, settle=True)
+        assert amplitudes[0] == pytest.approx(1e-4, rel=0.05)
+        assert amplitudes[1] == pytest.approx(5e-3, rel=0.01)
+        # a ramp alone leaves the settling in the 1 kHz tone
+        ramp_only, _ = measure._fit_tones(t, v, [1e3, 2e3], drift=True)
+        assert abs(ramp_only[0] - 1e-4) > 1e-4
+    with pytest.raises(ValueError, match="cannot fit"):
+        measure._fit_tones(t[:6], v[:6], [1e3, 2e3], drift=True, settle=True)
+
+
 def gain_record(gain, freq=1e3, t_stop=3e-3, invert=False, ripple=0.075):
     chop_times, chop_levels = square_points(t_stop, invert)
     ripple_times, ripple_levels = triangle_points(t_stop, ripple)

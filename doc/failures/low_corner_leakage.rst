@@ -14,8 +14,13 @@ the summing nodes settle hundreds of mV from the output common mode, where the p
 are far from their small-signal resistance. In an earlier operating point of the channel at
 typical the summing nodes sat at 0.12 V against an output common mode of 0.55 V.
 
-Fix: none in this cut. The benches that start from reset (gain, passband, function, startup)
-see the summing nodes at vcm and are not affected within their few ms, but the product would
-drift there over seconds. The pseudo-resistor needs a bias that holds its resistance near the
-low-corner value at every corner and keeps the leakage drop small, and the leakage at the summing
-nodes needs balancing. The row stands in ``signoff/pending``.
+Fix, in the first cut: none. The benches that start from reset (gain, passband, function,
+startup) see the summing nodes at vcm and are not affected within their few ms, but the product
+would drift there over seconds.
+
+Fix, in the second cut: short-channel switches, the chopper's PMOS halves removed, gate-current
+compensation at each summing node, and pseudo-resistor gates from a pA replica bias, as
+described in ``summing_node_operating_point.rst``. The low_corner bench now finds the
+circuit's own operating point in both held phases at all four corners with the solver settings
+named in that note, and reads 2.15 Hz at typ_1p20V_27C, 0.93 Hz at slow_1p08V_0C, 1.50 Hz at
+slow_1p08V_70C and 5.07 Hz at fast_1p32V_70C (``signoff sim`` runs of 2026-12-24, schematic).

@@ -10,6 +10,9 @@ triangle of about Vos gm1/(2 fchop Cm). With the input pair cut to 10u/0.5u to k
 50 fF, and Cm at 5.4 pF for a loop crossing near 12 to 20 kHz, the worst samples exceed the
 limit. The input chopper's charge injection mismatch adds to Vos.
 
-Fix: not in this cut. Cm can grow towards the 8 kHz crossing allowed at slow_1p08V_70C, and the
-folded-cascode loads and sinks, whose mismatch adds to Vos, can be made larger. The row stands
-in ``signoff/pending``.
+Fix, in the second cut: after the summing-node repair the upper corner was near 13 kHz with
+5.4 pF, and 6 samples gave up to 486 mVpp. Cm went to 8.4 pF (75 um by 75 um of cap_cmim) and
+the folded-cascode sinks to twice their W and L (17u/4u in 8 fingers), which lowers their
+referred offset. The upper corner is now 7.7 to 11.4 kHz over the four corners, passband_5k
+droop 0.54 to 1.23 dB, and the 30 samples at typ_1p20V_27C give at most 264.7 mVpp
+(``signoff sim`` runs of 2026-12-24, schematic).

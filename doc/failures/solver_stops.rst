@@ -10,8 +10,17 @@ slow_1p08V_0C also had no operating point while asleep.
 Cause: not found. The failures follow the switching events of the clock generator and the
 sequencer under the tight tolerances that the kit flip-flops need.
 
-Measures taken: a clock generator built from plain inverter delays
+Measures taken in the first cut: a clock generator built from plain inverter delays
 (``doc/failures/clkgen_timestep.rst``), vntol = 1e-5 for every run, looser tolerances on the
 channel decks, and on the macro decks every node starting from zero (``uic``) and 1e13 Ohm from
-every node to ground. The rows whose runs still stop stand in ``signoff/pending`` with the
-figures seen where they ran.
+every node to ground.
+
+Second cut: the stops at gate-only lines came from the benches' drives, control inputs fed
+through 100 Ohm into about 20 fF, a pole of a few ps. Every control pin is now driven by a kit
+buffer cell (sg13g2_buf_2) from a PWL or pulse source; the macro decks take chop and enable from
+PWL edges cut into five segments with breakpoints after them
+(``gated_rail_solver_stops.rst``). ``uic`` and ``rshunt`` are gone: the channel decks start
+with the bias enabled, since the sleeping channel has no operating point (its summing nodes
+float), and the startup, function and power decks ramp the supply from zero, so the sleeping macro
+starts from the trivial all-zero point. The bias_start deck keeps ``uic``, because its row is
+the start-up of the bias from every node at zero. Each deck was run at all four corners before it was trusted.

@@ -1,0 +1,93 @@
+Corner crossings
+================
+
+The locked corners pair slow transistors with slow passives on the low supply and fast with
+fast on the high supply. The crossings below pair them otherwise, to find a block that relies on
+process and supply moving together. They run outside CI with ``make crossings``
+(``signoff/extra/crossings.toml``, each block's shortest bench), on the schematic, once on
+2026-12-24 (``signoff sim`` run in ``build/signoff/crossings``). None is a sign-off.
+
+Cases
+-----
+
+=================  =========  ======  =====  ===========  =======================================
+case               MOS        vdd     temp   res, cap     aimed at
+=================  =========  ======  =====  ===========  =======================================
+ss_1p08V_0C        mos_ss     1.08 V  0 C    typical      headroom: vcm, the tail, the switches
+ff_1p08V_70C       mos_ff     1.08 V  70 C   typical      leakage on the low supply, the CMFBs
+ss_bcs_1p08V_0C    mos_ss     1.08 V  0 C    bcs          slow devices against a low rppd and Cf
+ff_wcs_1p32V_70C   mos_ff     1.32 V  70 C   wcs          fast leaky devices against a high rppd
+=================  =========  ======  =====  ===========  =======================================
+
+Figures
+-------
+
+Block: bias (bias_start bench, bias alone from every node at zero).
+
+=================  ==========  =======  ========  ===========  ===========
+case               start (us)  Ib (uA)  vcm (V)   active (uA)  asleep (nA)
+=================  ==========  =======  ========  ===========  ===========
+ss_1p08V_0C        0.62        0.93     0.401     4.26         0.08
+ff_1p08V_70C       0.68        1.21     0.441     5.73         5.99
+ss_bcs_1p08V_0C    0.58        1.06     0.389     4.86         0.07
+ff_wcs_1p32V_70C   0.75        1.09     0.686     5.22         6.84
+=================  ==========  =======  ========  ===========  ===========
+
+Block: clkgen (clkgen bench). Own rows: dead times at least 20 ns, output delay at least 50 ns,
+skew at most 2 ns. The clock generator has no passives, so ss_bcs_1p08V_0C repeats
+ss_1p08V_0C.
+
+=================  ============  =============  ==============  ========  ===========
+case               dead in (ns)  dead out (ns)  out delay (ns)  skew (ns) asleep (nA)
+=================  ============  =============  ==============  ========  ===========
+ss_1p08V_0C        58.9          58.4           122.6           0.4       0.05
+ff_1p08V_70C       58.1          57.8           122.7           0.3       7.44
+ss_bcs_1p08V_0C    58.9          58.4           122.6           0.4       0.05
+ff_wcs_1p32V_70C   48.5          48.2           102.6           0.2       9.48
+=================  ============  =============  ==============  ========  ===========
+
+Blocks: chopper, pseudores, cin_array, chopota, cmfb_fc, ota_out, cmfb_out, in the channel
+(low_corner and loops benches at the channel's own operating point, gain bench chopped). Limits:
+low corner at most 10 Hz, phase margins at least 45 deg, tail margin at least 50 mV, gain 39.5
+to 40.5 dB.
+
+=================  ========  ==========  =======  =======  ======  =========  ===========  ========
+case               low (Hz)  upper (Hz)  main PM  out PM   fc PM   sum DC     tail margin  gain
+                                         (deg)    (deg)    (deg)   (mV)       (mV)         (dB)
+=================  ========  ==========  =======  =======  ======  =========  ===========  ========
+ss_1p08V_0C        1.09      9042        100.4    110.3    155.2   29.2       55.0         39.90
+ff_1p08V_70C       3.86      9318        101.3    106.1    135.2   44.1       75.6         39.84
+ss_bcs_1p08V_0C    1.29      10815       101.5    111.0    172.0   28.9       57.3         39.91
+ff_wcs_1p32V_70C   3.66      8080        100.6    105.7    131.8   -5.6       123.7        39.83
+=================  ========  ==========  =======  =======  ======  =========  ===========  ========
+
+Blocks: sequencer and seqpower (restart bench: wake, sleep for 2 us, wake again). Own rows:
+ready 350 us after the first enable and 348 us after the second, the 18th rising chop edge each
+time. No passives, so ss_bcs_1p08V_0C repeats ss_1p08V_0C.
+
+=================  ==========  ============  ==================  ===============
+case               ready (us)  again (us)    lowest rail (V)     rail droop (mV)
+=================  ==========  ============  ==================  ===============
+ss_1p08V_0C        350         348           0.988               92
+ff_1p08V_70C       350         348           0.977               103
+ss_bcs_1p08V_0C    350         348           0.988               92
+ff_wcs_1p32V_70C   350         348           1.188               132
+=================  ==========  ============  ==================  ===============
+
+Reading
+-------
+
+Every figure holds its limit in every case; nothing was mended for the crossings. Points read
+from the figures:
+
+- ff_1p08V_70C puts the summing nodes highest above the outputs, 44 mV: fast leaky devices with
+  vcm held low by the low supply. The tail still keeps 76 mV.
+- ff_wcs_1p32V_70C puts them 5.6 mV below the outputs: the pseudo-resistor replica, fed from
+  the bias, passes more there than the leakage needs. Its low corner stays at 3.7 Hz.
+- The lowest tail margin, 55 mV at ss_1p08V_0C, is within 2 mV of the locked slow_1p08V_0C
+  (53.5 mV in the loops bench), so the slow passives do not set it.
+- The sequencer's rail droops by up to 132 mV under its own switching through the header
+  (ff_wcs_1p32V_70C), and ready still comes on the counted edge.
+
+Not run in the crossings: the macro decks (startup, function, power), passband, ripple, noise
+and cmrr, whose blocks are all covered above by a shorter bench.
