@@ -21,7 +21,7 @@ the output is at -0.357 V when ready rises at 370 us and moves to -0.257 V at 2 
 it goes. Samples 1 and 2 move by under 4 mV. The output offset at ready is the first stage's
 residual offset, chopper charge injection included, times the noise gain of about 100; what
 moves it afterwards at tens of V/s, some 190 pA into Cf, is not yet found. The pseudo-resistors
-pass at most a few pA, so they do not. This also sets the worst common-mode samples of the
-cmrr bench (the README gives the figures).
+pass at most a few pA, so they do not. In the cmrr bench's 10 samples, likewise, the samples
+with the largest output offsets have the largest common-mode gain.
 
 The miss stands in ``signoff/pending`` (startup_mismatch_settled) until its cause is found.
