@@ -264,12 +264,18 @@ def _fit_tones(t, v, freqs, drift, settle=False):
         logs = np.log(SETTLE_TAUS)
         best = min(range(len(logs)), key=lambda index: fit(logs[index])[1])
         low, high = logs[max(best - 1, 0)], logs[min(best + 1, len(logs) - 1)]
+        left, right = high - GOLDEN * (high - low), low + GOLDEN * (high - low)
+        at_left, at_right = fit(left)[1], fit(right)[1]
         for _ in range(SETTLE_STEPS):
-            left, right = high - GOLDEN * (high - low), low + GOLDEN * (high - low)
-            if fit(left)[1] < fit(right)[1]:
-                high = right
+            # each step keeps one inner point and fits only the new one
+            if at_left < at_right:
+                high, right, at_right = right, left, at_left
+                left = high - GOLDEN * (high - low)
+                at_left = fit(left)[1]
             else:
-                low = left
+                low, left, at_left = left, right, at_right
+                right = low + GOLDEN * (high - low)
+                at_right = fit(right)[1]
         solution, residual = fit((low + high) / 2)
     else:
         solution, residual = _solve(np.column_stack(columns), v, terms, freqs)

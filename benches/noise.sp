@@ -110,7 +110,6 @@ let rounds = 0
 let settled = 0
 let level_a = 0
 let level_b = 0
-let level_c = 0
 let source_a = 0
 let source_b = 0
 
@@ -121,8 +120,9 @@ let source_b = 0
 * the drives supply no current, as in the closed loop. The search starts at vcm, where the
 * output CMFB holds the outputs and the pseudo-resistors carry nearly nothing, steps up by
 * 30 mV until the drive current changes sign, then narrows the bracket by false position
-* (Illinois). The leakage moves with the level by about 0.2 pA/mV, so a few mV matter. The drive current is resolved only to about 0.5 pA:
-* two levels 1 uV apart gave 0.4 and -0.2 pA at typ_1p20V_27C, with reltol at 1e-4 or 1e-6.
+* (Illinois). The leakage moves with the level by about 0.2 pA/mV, so a few mV matter. The
+* drive current is resolved only to about 0.5 pA: two levels 1 uV apart gave 0.4 and -0.2 pA at
+* typ_1p20V_27C, with reltol at 1e-4 or 1e-6.
 * So the search also ends once the bracket is 20 uV wide, and the post script accepts what the
 * drives supply there within that resolution.
 option abstol=1e-13
