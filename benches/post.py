@@ -146,6 +146,15 @@ def startup(options):
     }
 
 
+def ready_over_window(data, options):
+    """Fail unless ready stays high from t_start to t_stop."""
+    if not high_over(data, "ready", options.t_start, options.t_stop,
+                     logic_level(data["chop"], "chop")):
+        raise ValueError(
+            f"ready is not high over the whole window {options.t_start:.6g} "
+            f"to {options.t_stop:.6g} s")
+
+
 def function(options):
     data = load(options.file, ("time", "chop", "enable", "vin", "vout", "ready"))
     t = data["time"]
@@ -154,11 +163,7 @@ def function(options):
             f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
             f"{t[0]:.6g} to {t[-1]:.6g} s")
     counted_ready(data, options.ready_edge)
-    if not high_over(data, "ready", options.t_start, options.t_stop,
-                     logic_level(data["chop"], "chop")):
-        raise ValueError(
-            f"ready is not high over the whole window {options.t_start:.6g} "
-            f"to {options.t_stop:.6g} s")
+    ready_over_window(data, options)
     return {"gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop)}
 
 
@@ -176,11 +181,7 @@ def power(options):
         raise ValueError(f"vdd must be positive, got {options.vdd}")
     data = load(options.file, ("time", "chop", "enable", "ready", "idd"))
     counted_ready(data, options.ready_edge)
-    if not high_over(data, "ready", options.t_start, options.t_stop,
-                     logic_level(data["chop"], "chop")):
-        raise ValueError(
-            f"ready is not high over the whole window {options.t_start:.6g} "
-            f"to {options.t_stop:.6g} s")
+    ready_over_window(data, options)
     current = supply_current(data, options)
     return {"power_uw": options.vdd * current * 1e6, "idd_ua": current * 1e6}
 

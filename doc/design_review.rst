@@ -142,8 +142,11 @@ earlier fix, the earlier row says so.
      - blocking for the noise row
      - Pair kept near 5 um2 (10u/0.5u), Cin about 300 pF a side; the estimate prints each
        device's share, largest first. With the switched capacitance against it, no pair area
-       brings the estimate near 3 uVrms at a channel area that a recording array can hold;
-       the row stays unmet with three recorded attempts, and the limit stays.
+       brings the estimate near 3 uVrms at a channel area that a recording array can hold.
+       The three attempts fit the pair's share as 85/A + 3.5 uV^2 (A in um2), whose constant
+       is thermal; with the sinks and sources that leaves a floor of 3.2 uVrms at any area at
+       the present first-stage current. The row stays unmet with three recorded attempts, and
+       the limit stays.
      - noise bench (amp_uvrms and the three largest device shares); ``doc/noise_attempts.rst``
    * - R16
      - The switched input capacitance sets Cin: Cg 43.6 fF with Cin 20 pF gives 60 uVrms.

@@ -14,6 +14,7 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
             │       └──────────┘       └──────────┘           │
             ├── Cf ∥ pseudores ∥ reset switch (each side) ────┘
             └── reset switch to vcmb (each summing node)
+ Cin: 100 units of cap_cmim, 300 pF a side; Cf: one unit
  bias: beta multiplier on rppd, start-up, vcm and its buffer vcmb, power-down switches
  clkgen: chop gated by enable, non-overlapping phases for CHin and later ones for CHout
  sequencer (SystemVerilog, kit cells): enable, chop → bias_en, rst, ready
@@ -32,65 +33,143 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
 
 ## Design
 
-- Cin is 100 identical 11.5 um by 11.5 um cap_cmim units (20 pF) and Cf is one unit, so the gain
-  rests on a ratio of equal units.
-- The first stage is a PMOS-input folded cascode (input pair 10u/0.5u) with transmission-gate
-  choppers at its input and output. The capacitance switched at each input gate is about 43 fF.
-- The second stage is two Miller-compensated NMOS common-source halves with 5.4 pF of cap_cmim.
-  Each stage has its own continuous-time CMFB; the first stage output is held at the gate voltage
-  of a replica of the second-stage device.
-- Stacked PMOS pseudo-resistors with their n-wells on vdd set the low corner.
+- Cin is 100 identical 44.7 um by 44.7 um cap_cmim units (300 pF a side) and Cf is one unit
+  (3.0 pF), so the gain rests on a ratio of equal units. The channel's MIM is about 0.42 mm²,
+  nearly all of it Cin.
+- The first stage is a PMOS-input folded cascode (input pair 10u/0.5u in two fingers, 5 um² a
+  device; sinks 17u/4u, sources 6u/2u, both long so that their offset referred to the input
+  stays small). The input chopper is NMOS only (1u/0.13u with 0.5u/0.13u dummies), since the
+  summing nodes sit low enough that a PMOS switch adds gate capacitance and leakage for little
+  conductance. The capacitance that it switches at each input gate is 45 to 47 fF.
+- The second stage is two Miller-compensated NMOS common-source halves with 8.4 pF of cap_cmim
+  each. Each stage has its own continuous-time CMFB; the first stage output is held at the gate
+  voltage of a replica of the second-stage device.
+- Stacked PMOS pseudo-resistors (0.15u/1u, two in series) with their n-wells on vdd set the low
+  corner. Their gates come from a replica in the bias block that holds about 1 pA through a copy
+  of the stack, so their conductance follows the corners instead of the threshold.
+- A small PMOS with its gate on vss draws gate current out of each summing node against the
+  input pair's gate current into it.
 - Reset shorts Cf and ties both summing nodes to vcmb, a buffered copy of vcm, so the loop is
   open in reset and the CMFB reference is not loaded.
-- vcm follows the input pair's headroom over the corners (schematic, bias bench of the run below):
+- The sequencer sits behind a PMOS header in its own power domain, with always-on holds on
+  bias_en, rst and ready, so the channel asleep draws tens of nA.
 
-| corner | vcm (V) |
-|---|---|
-| typ_1p20V_27C | 0.568 |
-| slow_1p08V_0C | 0.431 |
-| slow_1p08V_70C | 0.399 |
-| fast_1p32V_70C | 0.685 |
+### Operating point per corner
 
-Block notes are in `doc/`; the design review table is `doc/design_review.rst`.
+Schematic, from the `.ci/run` of 2026-12-24 below: vcm and vcmb from the bias_start bench, the
+rest from the noise bench at the channel's own closed-loop operating point.
+
+| corner | vcm (V) | vcmb (V) | outputs (V) | summing nodes (V) | summing nodes above outputs (mV) | tail margin (mV) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.544 | 0.544 | 0.543 | 0.570 | 27.1 | 70.4 |
+| slow_1p08V_0C | 0.411 | 0.412 | 0.407 | 0.433 | 26.2 | 56.0 |
+| slow_1p08V_70C | 0.372 | 0.373 | 0.373 | 0.404 | 31.3 | 73.9 |
+| fast_1p32V_70C | 0.656 | 0.655 | 0.658 | 0.676 | 17.3 | 110.0 |
+
+The tail margin is the input pair's tail drain-source voltage less the model's saturation
+voltage, at that operating point. The net leakage into each summing node is 0.9 to 1.9 pA; the
+currents that meet there, counted without sign for their shot noise, add up to 1.0 to 9.7 pA
+(the most at fast_1p32V_70C, where the compensating device draws out most of the pair's gate
+current).
+
+Block notes are in `doc/`, the failures met on the way and their fixes in `doc/failures/`, and
+the design review table in `doc/design_review.rst`.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from `signoff run
-signoff/sibchopamp.toml` and `signoff sim` runs of 2026-12-23; the worst corner is given.
-Rows marked open stand in `signoff/pending` with their reasons.
+All figures come from the schematic (no layout is drawn yet), from one `.ci/run` on a fresh
+clone on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the limits locked for
+sibchopamp. Its last line was SIGNOFF OPEN: every item that failed is on the list in
+`signoff/pending`. The run used 178.6 CPU minutes (10713 s user, 27 s system) and took 24.5
+minutes on 8 cores, the planted fault included.
 
-| row | limit | figure | corner | status |
+| row | limit | figure | worst corner | status |
 |---|---|---|---|---|
-| gain_1k | 39.5 to 40.5 dB | 39.82 dB | slow_1p08V_70C | met where it ran; listed, since the solver stopped at slow_1p08V_70C in a later run |
-| passband_5k (droop) | within 3 dB | 0.62 dB | slow_1p08V_0C | met where it ran; listed, since the solver stopped at both slow corners in a later run |
-| low_corner | at most 10 Hz | 42 Hz; no operating point at fast_1p32V_70C | slow_1p08V_70C | open |
-| noise (estimate) | at most 3 uVrms | 73.5 uVrms | fast_1p32V_70C | open, attempt 1 of 3 |
-| ripple, 30 samples | at most 400 mVpp | 533 mVpp | typ_1p20V_27C | open |
-| ready | at most 500 us | not measured in a sign-off run (the solver stops at slow_1p08V_0C and slow_1p08V_70C); a plain ngspice run with an ideal stand-in for the clock generator gave 350 us | typ_1p20V_27C | open |
-| settled | at most 100 mV | not measured in a sign-off run; 0.03 mV in the same plain ngspice stand-in run | typ_1p20V_27C | open |
-| active_power | at most 50 uW | 31.6 uW | typ_1p20V_27C | met |
-| powerdown_current | at most 200 nA | 220 nA | fast_1p32V_70C | open |
-| cmrr, 10 samples (stretch) | at least 60 dB | 83.9 dB worst of the samples read | typ_1p20V_27C | stretch, gates nothing |
-| function_typical | 39.5 to 40.5 dB | not measured to the end yet: the run took over 30 minutes on a loaded machine | typ_1p20V_27C | open |
-| function_corners | 39.5 to 40.5 dB | not measured: the solver stops at slow_1p08V_0C and slow_1p08V_70C | | open |
-| main_loop_pm | at least 45 deg | 90.9 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
-| fc_cmfb_pm | at least 45 deg | 133 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
-| out_cmfb_pm | at least 45 deg | 119 deg | typ_1p20V_27C | open at slow_1p08V_0C (no operating point) |
-| bias_start | at most 100 us | 0.72 us | slow_1p08V_70C | met |
+| gain_1k | 39.5 to 40.5 dB | 39.857 to 39.904 dB | slow_1p08V_70C | met |
+| low_corner | at most 10 Hz | 0.93 to 5.07 Hz | fast_1p32V_70C | met |
+| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.54 to 1.23 dB | slow_1p08V_0C | met |
+| noise (estimate) | at most 3 uVrms | 6.38 to 7.44 uVrms | fast_1p32V_70C | unmet after three attempts (`doc/noise_attempts.rst`) |
+| ripple, 30 samples | at most 400 mVpp | 264.7 mVpp | typ_1p20V_27C sample 2 | met |
+| ready | at most 500 us | 345 us | every corner | met |
+| settled | at most 100 mV | 0.0006 to 0.0036 mV | typ_1p20V_27C | met without mismatch; see below |
+| active_power | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
+| powerdown_current | at most 200 nA | 31.3 nA | fast_1p32V_70C | met |
+| cmrr, 10 samples (stretch) | at least 60 dB | 38.8 to 104.5 dB | typ_1p20V_27C sample 2 | missed in 3 of 10 samples; a stretch row gates nothing |
+| function_typical | 39.5 to 40.5 dB | 39.903 dB | typ_1p20V_27C | met |
+| function_corners | 39.5 to 40.5 dB | 39.857 to 39.903 dB | slow_1p08V_70C | met |
+| main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
+| fc_cmfb_pm | at least 45 deg | 131.9 to 148.3 deg | fast_1p32V_70C | met |
+| out_cmfb_pm | at least 45 deg | 104.8 to 109.9 deg | fast_1p32V_70C | met |
+| bias_start | at most 100 us | 0.63 to 0.72 us | slow_1p08V_70C | met |
+| clkgen dead time, input and output phases | at least 20 ns | 48.5 and 48.2 ns | fast_1p32V_70C | met |
+| clkgen output edges after input edges | at least 50 ns | 102.6 ns | fast_1p32V_70C | met |
+| clkgen skew of each phase and its complement | at most 2 ns | 0.4 ns | slow_1p08V_0C | met |
+| restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | typ_1p20V_27C | met |
+| tail_margin | at least 50 mV | 56.0 to 110.0 mV | slow_1p08V_0C | met |
 | model_gain | at most 0.3 dB | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | open |
 
+The noise row is an estimate, since ngspice has no periodic noise analysis: .noise with the
+choppers held in each phase, folded around 50 kHz and its odd harmonics, with the feedback
+network, the leakage shot noise and the switched input capacitance added, the electrode
+excluded. At typ_1p20V_27C it is 6.77 uVrms: the first stage 5.34 (the pair 4.52, the sinks
+1.88, the sources 1.72), the switched input capacitance 4.13, the pseudo-resistors 0.39 and the
+leakage 0.23. A fit of the three attempts puts a floor of 3.2 uVrms under any pair area and Cin
+at the present first-stage current; the row stays printed as unmet.
+
+### Gain at the pins and from the source
+
+Gain is defined at the channel's pins, from inp and inn to outp and outn, as the benches
+measure it. The electrode model (10 kOhm and 8.2 nF in series on each side) divides the source
+against Cin. From the same gain transients of the run above (the fitted 1 kHz amplitudes of the
+pins and the output against the 50 uV amplitude of the source):
+
+| corner | at the pins (dB) | from the source (dB) |
+|---|---|---|
+| typ_1p20V_27C | 39.90 | 39.57 |
+| slow_1p08V_0C | 39.88 | 39.52 |
+| slow_1p08V_70C | 39.86 | 39.49 |
+| fast_1p32V_70C | 39.88 | 39.59 |
+
+From the source the gain is 0.29 to 0.36 dB lower; at slow_1p08V_70C it falls just under 39.5
+dB. A user who reads the gain from the electrode must count this divider.
+
+### Runs outside CI
+
+- `make crossings`: each block's shortest bench at four corners that cross the locked ones;
+  every figure met (`doc/crossings.rst`).
+- `make startup-mismatch`: the startup bench in 10 mismatch samples at typ_1p20V_27C. Ready
+  rose at 345 us in every sample; the settled change was 1.3 to 100.3 mV, one sample over the
+  100 mV row. This stands in `signoff/pending` (`doc/startup_mismatch.rst`).
+
+### Where the simulations differ from the plan
+
+- The summing nodes sit 17 to 31 mV above their outputs at the closed-loop operating point, not
+  the few mV that the plan expects across the pseudo-resistors; the tail keeps 56 mV or more of
+  margin at that level, so the row holds.
+- vcm is 0.411 V at slow_1p08V_0C and 0.656 V at fast_1p32V_70C, against about 0.38 V and
+  about 0.8 V in the plan.
+- The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
+  sequencer's clock gate has stopped), where the plan expected that to stop it.
+- The whole sign-off run took 178.6 CPU minutes with one planted fault, against the plan's
+  estimate of about 240 CPU minutes at four faults.
+- The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
+  attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
+  Cin; the plan gives Cin above 1 nF a side as the condition.
 
 ## Use
 
-Two commands, from the project root once `make all` has built the sequencer netlist:
+From the project root, with the tools below installed:
 
-    signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C    # main bench at typical
-    make test                                                             # the project's tests
+    python3 -m pip install -r requirements.txt
+    make function     # builds the sequencer netlist, then the main bench at typical
+    make test         # the project's tests
 
-The sign-off tool `signoff` is needed and is not part of this project. It runs every bench at
-every corner (`signoff run signoff/sibchopamp.toml`), and only its last line SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
-The build also needs ngspice, Yosys, OpenROAD and the IHP SG13G2 PDK under `$PDK_ROOT`;
-`.ci/run` installs the Python packages in `requirements.txt`.
+`make function` runs `signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C`,
+the whole macro from enable with a 1 kHz tone after ready, and writes its run under
+`build/signoff/function`. The sign-off tool `signoff` is needed and is not part of this
+project. It runs every bench at every corner (`signoff run signoff/sibchopamp.toml`), and only
+its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
+list in `signoff/pending`. The build also needs ngspice, Yosys, OpenROAD and the IHP SG13G2
+PDK under `$PDK_ROOT`; `.ci/run` installs the rest and runs the whole check.
