@@ -35,8 +35,8 @@ xcfp outn sump cap_cmim w=44.7u l=44.7u
 xcfn outp sumn cap_cmim w=44.7u l=44.7u
 xprp vdd sump outn vpr pseudores
 xprn vdd sumn outp vpr pseudores
-xrfp sump rst outn 0 sg13_lv_nmos w=1u l=0.13u
-xrfn sumn rst outp 0 sg13_lv_nmos w=1u l=0.13u
+xrfp outn rst vcmb 0 sg13_lv_nmos w=1u l=0.13u
+xrfn outp rst vcmb 0 sg13_lv_nmos w=1u l=0.13u
 xrcp sump rst vcmb 0 sg13_lv_nmos w=1u l=0.13u
 xrcn sumn rst vcmb 0 sg13_lv_nmos w=1u l=0.13u
 xgcp sump 0 sump sump sg13_lv_pmos w=0.4u l=0.2u

@@ -7,7 +7,8 @@ the reason for none) and the bench or run that covers it. Rows R11 and R12 came 
 reading of the plan and the specification, with nothing simulated. Rows R13 to R24 came from the
 second round of the review, after the first transistor-level cut had run in CI on a fresh clone
 and single devices had been measured in ``.op`` and ``.noise``; where a later row changes an
-earlier fix, the earlier row says so.
+earlier fix, the earlier row says so. Row R25 came from reading the waveforms of the worst
+mismatch sample of the startup bench around the release of reset.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +214,15 @@ earlier fix, the earlier row says so.
        chopper phase lines, first-stage outputs and Miller nodes, each with its route estimate
        at 0.17 fF/um beside it; they leave a block once it is drawn.
      - noise bench's Cg and cp_ff; extracted figures once the core is drawn
+   * - R25
+     - In reset, a switch joined each summing node to its output and another to vcmb, so the
+       summing node sat on a divider and the main loop closed at a feedback factor near 1/2,
+       fast enough to null the input pair's offset in each chopper phase. At release that
+       offset (4.4 mV in the worst sample) was on the summing nodes and the outputs moved by
+       about 100 times it (-0.36 V), then relaxed through the pseudo-resistors: settled 100.3
+       mV in one of 10 mismatch samples.
+     - serious
+     - Fixed. Each plate of Cf goes to vcmb through its own switch; no switch joins an output
+       to a summing node (``doc/failures/reset_captured_offset.rst``).
+     - startup and function rows; ``make startup-mismatch`` outside CI
+       (``doc/startup_mismatch.rst``); cmrr (stretch) in 10 samples

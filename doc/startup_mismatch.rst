@@ -4,24 +4,33 @@ Start-up in mismatch
 The startup bench (whole macro from enable, electrode at -50 mV, ready and the settled change
 of the differential output from ready to 2 ms after enable) in 10 mismatch samples at
 typ_1p20V_27C, outside CI: ``make startup-mismatch`` (``signoff/extra/startup_mismatch.toml``,
-fixed seeds). Run once on 2026-12-24 on the schematic, 143 CPU minutes on 3 cores.
+fixed seeds). Run twice on 2026-12-24 on the schematic: first with the reset of the first
+cut, then with the reset fixed as described in ``failures/reset_captured_offset.rst`` (``make
+startup-mismatch JOBS=8``). The figures are copied from each run's ``post.log`` files.
 
-==========  ==========  ==========================
-sample      ready (us)  settled change (mV)
-==========  ==========  ==========================
-1 to 10     345 each    1.3 to 100.3, sigma 30
-==========  ==========  ==========================
+==========  ==========  ======================  ======================
+sample      ready (us)  settled change (mV),    settled change (mV),
+                        first reset             reset fixed
+==========  ==========  ======================  ======================
+1           345         3.43                    3.50
+2           345         1.32                    1.24
+3           345         3.77                    0.88
+4           345         16.82                   1.21
+5           345         1.46                    2.42
+6           345         7.85                    0.82
+7           345         100.28                  1.51
+8           345         22.61                   1.18
+9           345         2.00                    0.75
+10          345         19.33                   0.42
+==========  ==========  ======================  ======================
 
-Ready rises on the counted chop edge in every sample. The settled change meets the settled
-row's 100 mV in nine samples and misses it in sample 7, at 100.3 mV. Without mismatch, at the
-four locked corners, it is at most 0.004 mV.
+Ready rises on the counted chop edge in every sample of both runs. With the first reset the
+settled change met the settled row's 100 mV in nine samples and missed it in sample 7, at
+100.3 mV; with the reset fixed it is 0.42 to 3.50 mV in all ten. Without mismatch, at the four
+locked corners, it is at most 0.004 mV (CI run in the README).
 
-What sample 7 shows (chop-period averages of the differential output, read from its record):
-the output is at -0.357 V when ready rises at 370 us and moves to -0.257 V at 2 ms, slowing as
-it goes. Samples 1 and 2 move by under 4 mV. The output offset at ready is the first stage's
-residual offset, chopper charge injection included, times the noise gain of about 100; what
-moves it afterwards at tens of V/s, some 190 pA into Cf, is not yet found. The pseudo-resistors
-pass at most a few pA, so they do not. In the cmrr bench's 10 samples, likewise, the samples
-with the largest output offsets have the largest common-mode gain.
-
-The miss stands in ``signoff/pending`` (startup_mismatch_settled) until its cause is found.
+What sample 7 showed with the first reset, read from its waveforms in a plain ngspice run of
+the same deck with more nodes saved: the summing nodes carried the input pair's offset as a
++-4.4 mV square wave while reset was closed, the outputs moved to -0.357 V within 60 us of the
+release, and then relaxed through the pseudo-resistors. The cause and the fix are in
+``failures/reset_captured_offset.rst``.

@@ -17,11 +17,15 @@ xprp vdd sump outn vpr pseudores
 xprn vdd sumn outp vpr pseudores
 
 * RESET
+* Both plates of each Cf go to vcmb, each through its own switch, so Cf is cleared and no
+* switch joins an output to a summing node: that path made a divider that closed a fast loop
+* around the first stage, whose offset then sat on the summing nodes at release and came out
+* a hundred times larger (doc/failures/reset_captured_offset.rst).
 * L = 0.13u, since longer NMOS devices leak through the gate into the summing node
-xrfp sump rst outn vss sg13_lv_nmos w=1u l=0.13u
-xrfn sumn rst outp vss sg13_lv_nmos w=1u l=0.13u
-xrcp sump rst vcmb vss sg13_lv_nmos w=1u l=0.13u
-xrcn sumn rst vcmb vss sg13_lv_nmos w=1u l=0.13u
+xrfp outn rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ output side of Cf; 10 kOhm holds it near vcmb
+xrfn outp rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ as xrfp
+xrcp sump rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ summing-node side of Cf
+xrcn sumn rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ as xrcp
 
 * GATE-CURRENT COMPENSATION
 * A PMOS with its gate on vss and its well on the node draws gate current out of each summing

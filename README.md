@@ -12,8 +12,8 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
             ├──▶──▶ │ chopota  │ ─▶──▶ │ ota_out  │ (Miller)  │
  inn ──Cin──┤       │ + cmfb_fc│       │+cmfb_out │           ├── outn
             │       └──────────┘       └──────────┘           │
-            ├── Cf ∥ pseudores ∥ reset switch (each side) ────┘
-            └── reset switch to vcmb (each summing node)
+            ├── Cf ∥ pseudores (each side) ───────────────────┘
+            └── reset: a switch from each plate of Cf to vcmb
  Cin: 100 units of cap_cmim, 300 pF a side; Cf: one unit
  bias: beta multiplier on rppd, start-up, vcm and its buffer vcmb, power-down switches
  clkgen: chop gated by enable, non-overlapping phases for CHin and later ones for CHout
@@ -49,8 +49,9 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
   of the stack, so their conductance follows the corners instead of the threshold.
 - A small PMOS with its gate on vss draws gate current out of each summing node against the
   input pair's gate current into it.
-- Reset shorts Cf and ties both summing nodes to vcmb, a buffered copy of vcm, so the loop is
-  open in reset and the CMFB reference is not loaded.
+- Reset ties each plate of Cf to vcmb, a buffered copy of vcm, through its own switch, so Cf is
+  cleared, the loop is open in reset, the summing nodes start from vcmb at release rather than
+  from a captured offset, and the CMFB reference is not loaded.
 - The sequencer sits behind a PMOS header in its own power domain, with always-on holds on
   bias_en, rst and ready, so the channel asleep draws tens of nA.
 
@@ -140,23 +141,31 @@ dB. A user who reads the gain from the electrode must count this divider.
 - `make crossings`: each block's shortest bench at four corners that cross the locked ones;
   every figure met (`doc/crossings.rst`).
 - `make startup-mismatch`: the startup bench in 10 mismatch samples at typ_1p20V_27C. Ready
-  rose at 345 us in every sample; the settled change was 1.3 to 100.3 mV, one sample over the
-  100 mV row. This stands in `signoff/pending` (`doc/startup_mismatch.rst`).
+  rose at 345 us in every sample; the settled change was 0.42 to 3.50 mV with the reset as
+  built, and 1.3 to 100.3 mV with the first reset, which captured the input pair's offset
+  (`doc/startup_mismatch.rst`).
 
 ### Where the simulations differ from the plan
 
+The plan is *sibchopamp architecture*; the figures below are from the runs named above.
+
 - The summing nodes sit 17 to 31 mV above their outputs at the closed-loop operating point, not
-  the few mV that the plan expects across the pseudo-resistors; the tail keeps 56 mV or more of
-  margin at that level, so the row holds.
+  the few mV that the plan expects across the pseudo-resistors (section Blocks); the tail keeps
+  56 mV or more of margin at that level, so the row holds.
 - vcm is 0.411 V at slow_1p08V_0C and 0.656 V at fast_1p32V_70C, against about 0.38 V and
-  about 0.8 V in the plan.
+  about 0.8 V in the plan (section Common mode and headroom).
 - The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
-  sequencer's clock gate has stopped), where the plan expected that to stop it.
+  sequencer's clock gate has stopped), where the plan expected that to stop it (section
+  Verification).
 - The whole sign-off run took 178.6 CPU minutes with one planted fault, against the plan's
-  estimate of about 240 CPU minutes at four faults.
+  estimate of about 240 CPU minutes at four faults (section Verification).
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
-  Cin; the plan gives Cin above 1 nF a side as the condition.
+  Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
+- The plan's reset (a switch across each Cf and one from each summing node to vcm) put each
+  summing node on a divider between its output and vcmb, which captured the input pair's offset
+  at release (section Modes and sequence; `doc/failures/reset_captured_offset.rst`). Each plate
+  of Cf now goes to vcmb through its own switch.
 
 ## Use
 
