@@ -3,8 +3,10 @@
 
 * The summing nodes sit behind about 10 GOhm and carry a few pA, close to the solver's current
 * tolerance, and Newton wanders there at the default settings. The operating point is solved
-* to 3 mV with slower gmin stepping, which converged at every corner and phase tried.
-.options reltol=1e-3 vntol=1e-2 abstol=1e-13 itl1=2000 gminfactor=2
+* to 3 mV with slower gmin stepping, which converged at every corner and phase tried. The
+* current tolerance is ngspice's default of 1 pA: at 0.1 pA phase 0 found no operating point at
+* fast_1p32V_70C once the reset switches moved off the summing nodes.
+.options reltol=1e-3 vntol=1e-2 abstol=1e-12 itl1=2000 gminfactor=2
 
 * SUPPLY AND CONTROLS
 * kit buffers hold the pins: reset open, bias on, chop static in one phase
@@ -98,6 +100,9 @@ while phase < 2
     if settled = 0
       option vntol=$tolerance
       reset
+      * out-of-range marks, kept if the operating point fails and its vectors do not exist
+      let sumdc = 1
+      let tailm = -1
       op
       let sumdc = (v(sump) + v(sumn))/2 - (v(outp) + v(outn))/2
       let tailm = @n.xota.xtail.nsg13_lv_pmos[vds] - @n.xota.xtail.nsg13_lv_pmos[vdss]

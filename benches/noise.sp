@@ -2,6 +2,13 @@
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
 
+* SOLVER
+* A 1e15 Ohm shunt at every node. Once the reset switches moved off the summing nodes, ngspice
+* found no operating point at some search levels at fast_1p32V_70C without it, by any stepping
+* method; with it (and the current tolerance below) all four corners solved. It carries 0.7 fA
+* at 0.7 V, under 0.1% of the pA that the search balances.
+.options rshunt=1e15
+
 * SUPPLY
 vdd vdd 0 {vdd}
 
@@ -124,8 +131,9 @@ let source_b = 0
 * drive current is resolved only to about 0.5 pA: two levels 1 uV apart gave 0.4 and -0.2 pA at
 * typ_1p20V_27C, with reltol at 1e-4 or 1e-6.
 * So the search also ends once the bracket is 20 uV wide, and the post script accepts what the
-* drives supply there within that resolution.
-option abstol=1e-13
+* drives supply there within that resolution. The current tolerance is ngspice's default of
+* 1 pA: at 0.1 pA the solver failed at some levels at fast_1p32V_70C, shunt or no shunt.
+option abstol=1e-12
 let phase = 1
 let level_t = 0
 let source_t = 0
