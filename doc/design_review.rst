@@ -190,7 +190,8 @@ mismatch sample of the startup bench around the release of reset.
      - serious
      - Kit buffer cells on every control pin; PWL chop and enable edges in the macro decks;
        ``uic`` and ``rshunt`` removed where the circuit has an operating point; each deck run at
-       all four corners; no pending row that blames the sign-off tool.
+       all four corners; no pending row that blames the sign-off tool. The noise bench took a
+       1e15 Ohm rshunt back after R25 (``doc/failures/summing_node_operating_point.rst``).
      - every row measured at every corner in CI (``doc/failures/solver_stops.rst``)
    * - R22
      - A bench printed its starting value when its measurements failed (the loops bench printed

@@ -66,6 +66,10 @@ and sources are its largest groups. The leakage shot noise of the summing nodes 
 net) adds 0.12 to 0.46 uVrms and is in the total. The switched resistor measured in the chopped
 transient was 0.90 to 1.53 times the formula's value; the estimate keeps the formula's.
 
+The ``.ci/run`` of commit 83e2ec9 on the same day, after reset was changed so that its switches
+no longer touch an output and a summing node together, gave totals of 6.38 to 7.45 uVrms and
+the same parts to within 0.1 uVrms.
+
 Compared with attempt 1 the switched part fell from 51 to 73 uVrms to 3.6 to 5.0 uVrms, as
 (Cg / Cin^2) predicts for a Cin 15 times larger. The row is still missed by a factor of 2.1 to
 2.5, and now the first stage itself (5.3 to 6.0 uVrms) is over the row on its own.
@@ -121,5 +125,5 @@ feedback capacitors sit outside the choppers and the chopper modulates at the su
 the pair's gate capacitance is switched against Cin in every design of this kind.
 
 The row therefore stays printed as unmet with its best figure from the built design, 6.38 to
-7.44 uVrms (attempt 2). Attempt 3 is not built, since it quadruples the channel's area for a row
+7.45 uVrms (attempt 2, the later CI run). Attempt 3 is not built, since it quadruples the channel's area for a row
 that it still misses.

@@ -36,3 +36,10 @@ fix then read 0.42 to 3.50 mV over the 10 samples, 1.51 mV in sample 7
 (``startup_mismatch.rst``). The account of reset in *sibchopamp architecture* (section
 Modes and sequence), that the summing nodes start from vcm rather than from a captured offset,
 now holds on the schematic.
+
+With the fix, the noise and loops benches lost their operating point at fast_1p32V_70C until
+their solver settings were changed (``summing_node_operating_point.rst``). The ``.ci/run`` of
+commit 83e2ec9 then met every built row as before, and the cmrr stretch row read 77.5 to 109.3
+dB in 9 of its 10 samples (38.8 to 104.5 dB before the fix); in sample 10 ngspice stopped the
+transient at 420 us with a timestep too small at the reset pin's driver, so that sample has no
+figure. That stop is not yet mended.

@@ -59,3 +59,26 @@ Result
 Summing nodes 18 to 32 mV above their outputs, tail margin 53 mV or more, low corner 0.93 to
 5.1 Hz at the four corners (schematic; the noise, loops and low_corner benches of the CI run
 named in the README). Leakage into each node is given by the noise bench as leak_pa.
+
+After the reset switches moved
+------------------------------
+
+When the reset switches moved off the summing nodes (``reset_captured_offset.rst``), the CI run
+of 2026-12-24 on a fresh clone lost fast_1p32V_70C in two benches: the loops bench found no
+operating point in phase 0 at either voltage tolerance, and the noise bench's search hit a
+level at which every stepping method failed (dynamic and true gmin stepping, source stepping
+and the transient fallback), leaving the circuit's state unusable. The sign-off tool fails a
+run on any such ngspice error, rightly, even where the deck recovers later.
+
+Tried, each on the fast_1p32V_70C decks of that run in plain ngspice: gminfactor 10 and 1.5,
+``noopiter``, ``gshunt`` of 1e-15 S, a ``reset`` before each search step, and moving a failed
+search level by 50 uV. In loops, the current tolerance at ngspice's default of 1 pA (abstol
+1e-12) and ``noopiter`` each solved fast_1p32V_70C, but ``noopiter`` then failed at
+typ_1p20V_27C. In the noise search, the failures followed the level, not the starting state;
+moving the level found the equilibrium but left error lines in the log.
+
+Fix: both benches run at abstol 1e-12, and the noise bench adds ``rshunt=1e15`` (0.7 fA at 0.7
+V, under 0.1% of the pA balanced). With both, ``signoff sim`` solved loops and noise at all four
+corners on the first attempt (runs of 2026-12-24, schematic); the noise search with rshunt at
+abstol 1e-13 still failed at fast_1p32V_70C. At 1 pA the drive current is resolved less finely
+than before, so the summing-node level is good to a few mV, as the loops bench's always was.

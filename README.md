@@ -57,21 +57,23 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
 
 ### Operating point per corner
 
-Schematic, from the `.ci/run` of 2026-12-24 below: vcm and vcmb from the bias_start bench, the
-rest from the noise bench at the channel's own closed-loop operating point.
+Schematic, from the `.ci/run` of 2026-12-24 named under Results: vcm and vcmb from the
+bias_start bench, the rest from the noise bench at the channel's own closed-loop operating
+point.
 
 | corner | vcm (V) | vcmb (V) | outputs (V) | summing nodes (V) | summing nodes above outputs (mV) | tail margin (mV) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 0.544 | 0.544 | 0.543 | 0.570 | 27.1 | 70.4 |
-| slow_1p08V_0C | 0.411 | 0.412 | 0.407 | 0.433 | 26.2 | 56.0 |
-| slow_1p08V_70C | 0.372 | 0.373 | 0.373 | 0.404 | 31.3 | 73.9 |
-| fast_1p32V_70C | 0.656 | 0.655 | 0.658 | 0.676 | 17.3 | 110.0 |
+| typ_1p20V_27C | 0.544 | 0.544 | 0.543 | 0.571 | 28.3 | 69.4 |
+| slow_1p08V_0C | 0.411 | 0.412 | 0.407 | 0.435 | 28.4 | 54.1 |
+| slow_1p08V_70C | 0.372 | 0.373 | 0.373 | 0.403 | 30.3 | 74.8 |
+| fast_1p32V_70C | 0.656 | 0.655 | 0.658 | 0.680 | 21.5 | 106.4 |
 
 The tail margin is the input pair's tail drain-source voltage less the model's saturation
-voltage, at that operating point. The net leakage into each summing node is 0.9 to 1.9 pA; the
-currents that meet there, counted without sign for their shot noise, add up to 1.0 to 9.7 pA
+voltage, at that operating point. The net leakage into each summing node is 0.9 to 2.5 pA; the
+currents that meet there, counted without sign for their shot noise, add up to 1.0 to 10.5 pA
 (the most at fast_1p32V_70C, where the compensating device draws out most of the pair's gate
-current).
+current). The summing-node level is solved to a few mV (the noise bench's search resolves the
+drive current to about 1 pA).
 
 Block notes are in `doc/`, the failures met on the way and their fixes in `doc/failures/`, and
 the design review table in `doc/design_review.rst`.
@@ -79,34 +81,35 @@ the design review table in `doc/design_review.rst`.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet), from one `.ci/run` on a fresh
-clone on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the limits locked for
-sibchopamp. Its last line was SIGNOFF OPEN: every item that failed is on the list in
-`signoff/pending`. The run used 178.6 CPU minutes (10713 s user, 27 s system) and took 24.5
-minutes on 8 cores, the planted fault included.
+clone of commit 83e2ec9 on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the
+limits locked for sibchopamp. Its last line was SIGNOFF OPEN: every item that failed is on the
+list in `signoff/pending`. The run used 197.9 CPU minutes (11845 s user, 30 s system) and took
+26.8 minutes on 8 cores, the planted fault included; the budget is 200 CPU minutes. Later
+commits change only documents.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
-| gain_1k | 39.5 to 40.5 dB | 39.857 to 39.904 dB | slow_1p08V_70C | met |
-| low_corner | at most 10 Hz | 0.93 to 5.07 Hz | fast_1p32V_70C | met |
-| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.54 to 1.23 dB | slow_1p08V_0C | met |
-| noise (estimate) | at most 3 uVrms | 6.38 to 7.44 uVrms | fast_1p32V_70C | unmet after three attempts (`doc/noise_attempts.rst`) |
-| ripple, 30 samples | at most 400 mVpp | 264.7 mVpp | typ_1p20V_27C sample 2 | met |
+| gain_1k | 39.5 to 40.5 dB | 39.863 to 39.904 dB | slow_1p08V_70C | met |
+| low_corner | at most 10 Hz | 0.93 to 5.04 Hz | fast_1p32V_70C | met |
+| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.55 to 1.22 dB | slow_1p08V_0C | met |
+| noise (estimate) | at most 3 uVrms | 6.38 to 7.45 uVrms | fast_1p32V_70C | unmet after three attempts (`doc/noise_attempts.rst`) |
+| ripple, 30 samples | at most 400 mVpp | 259.1 mVpp | typ_1p20V_27C sample 2 | met |
 | ready | at most 500 us | 345 us | every corner | met |
-| settled | at most 100 mV | 0.0006 to 0.0036 mV | typ_1p20V_27C | met without mismatch; see below |
+| settled | at most 100 mV | 0.0024 to 0.0062 mV | fast_1p32V_70C | met |
 | active_power | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 31.3 nA | fast_1p32V_70C | met |
-| cmrr, 10 samples (stretch) | at least 60 dB | 38.8 to 104.5 dB | typ_1p20V_27C sample 2 | missed in 3 of 10 samples; a stretch row gates nothing |
+| cmrr, 10 samples (stretch) | at least 60 dB | 77.5 to 109.3 dB in 9 samples | typ_1p20V_27C sample 2 | sample 10 not measured: ngspice stopped its transient at 420 us (timestep too small at the reset pin's driver); a stretch row gates nothing |
 | function_typical | 39.5 to 40.5 dB | 39.903 dB | typ_1p20V_27C | met |
-| function_corners | 39.5 to 40.5 dB | 39.857 to 39.903 dB | slow_1p08V_70C | met |
+| function_corners | 39.5 to 40.5 dB | 39.860 to 39.903 dB | slow_1p08V_70C | met |
 | main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
-| fc_cmfb_pm | at least 45 deg | 131.9 to 148.3 deg | fast_1p32V_70C | met |
-| out_cmfb_pm | at least 45 deg | 104.8 to 109.9 deg | fast_1p32V_70C | met |
+| fc_cmfb_pm | at least 45 deg | 131.9 to 148.4 deg | fast_1p32V_70C | met |
+| out_cmfb_pm | at least 45 deg | 104.8 to 109.8 deg | fast_1p32V_70C | met |
 | bias_start | at most 100 us | 0.63 to 0.72 us | slow_1p08V_70C | met |
 | clkgen dead time, input and output phases | at least 20 ns | 48.5 and 48.2 ns | fast_1p32V_70C | met |
 | clkgen output edges after input edges | at least 50 ns | 102.6 ns | fast_1p32V_70C | met |
 | clkgen skew of each phase and its complement | at most 2 ns | 0.4 ns | slow_1p08V_0C | met |
 | restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | typ_1p20V_27C | met |
-| tail_margin | at least 50 mV | 56.0 to 110.0 mV | slow_1p08V_0C | met |
+| tail_margin | at least 50 mV | 54.1 to 106.4 mV | slow_1p08V_0C | met |
 | model_gain | at most 0.3 dB | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | open |
@@ -115,26 +118,32 @@ The noise row is an estimate, since ngspice has no periodic noise analysis: .noi
 choppers held in each phase, folded around 50 kHz and its odd harmonics, with the feedback
 network, the leakage shot noise and the switched input capacitance added, the electrode
 excluded. At typ_1p20V_27C it is 6.77 uVrms: the first stage 5.34 (the pair 4.52, the sinks
-1.88, the sources 1.72), the switched input capacitance 4.13, the pseudo-resistors 0.39 and the
-leakage 0.23. A fit of the three attempts puts a floor of 3.2 uVrms under any pair area and Cin
+1.88, the sources 1.72), the switched input capacitance 4.13, the pseudo-resistors 0.40 and the
+leakage 0.22. A fit of the three attempts puts a floor of 3.2 uVrms under any pair area and Cin
 at the present first-stage current; the row stays printed as unmet.
+
+The earlier `.ci/run` of the same day, on commit 956e701 with the first reset, gave cmrr of
+38.8 to 104.5 dB (3 of 10 samples under 60 dB, the worst with the largest output offsets) and
+used 178.6 CPU minutes; the change of reset (`doc/failures/reset_captured_offset.rst`) is what
+lies between the two runs, with the bench settings that it needed.
 
 ### Gain at the pins and from the source
 
 Gain is defined at the channel's pins, from inp and inn to outp and outn, as the benches
 measure it. The electrode model (10 kOhm and 8.2 nF in series on each side) divides the source
-against Cin. From the same gain transients of the run above (the fitted 1 kHz amplitudes of the
+against Cin. From the gain transients of the run above (the fitted 1 kHz amplitudes of the
 pins and the output against the 50 uV amplitude of the source):
 
 | corner | at the pins (dB) | from the source (dB) |
 |---|---|---|
 | typ_1p20V_27C | 39.90 | 39.57 |
 | slow_1p08V_0C | 39.88 | 39.52 |
-| slow_1p08V_70C | 39.86 | 39.49 |
+| slow_1p08V_70C | 39.86 | 39.50 |
 | fast_1p32V_70C | 39.88 | 39.59 |
 
-From the source the gain is 0.29 to 0.36 dB lower; at slow_1p08V_70C it falls just under 39.5
-dB. A user who reads the gain from the electrode must count this divider.
+From the source the gain is 0.29 to 0.36 dB lower; at slow_1p08V_70C it sits at 39.50 dB, on
+the edge of the row's lower limit. A user who reads the gain from the electrode must count this
+divider.
 
 ### Runs outside CI
 
@@ -149,16 +158,17 @@ dB. A user who reads the gain from the electrode must count this divider.
 
 The plan is *sibchopamp architecture*; the figures below are from the runs named above.
 
-- The summing nodes sit 17 to 31 mV above their outputs at the closed-loop operating point, not
+- The summing nodes sit 21 to 31 mV above their outputs at the closed-loop operating point, not
   the few mV that the plan expects across the pseudo-resistors (section Blocks); the tail keeps
-  56 mV or more of margin at that level, so the row holds.
+  54 mV or more of margin at that level, so the row holds.
 - vcm is 0.411 V at slow_1p08V_0C and 0.656 V at fast_1p32V_70C, against about 0.38 V and
   about 0.8 V in the plan (section Common mode and headroom).
 - The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
   sequencer's clock gate has stopped), where the plan expected that to stop it (section
   Verification).
-- The whole sign-off run took 178.6 CPU minutes with one planted fault, against the plan's
-  estimate of about 240 CPU minutes at four faults (section Verification).
+- The whole sign-off run took 197.9 CPU minutes with one planted fault, against the plan's
+  estimate of about 240 CPU minutes at four faults (section Verification); with three more
+  faults still to come, the budget of 200 will need cuts.
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
   Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
