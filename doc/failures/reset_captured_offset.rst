@@ -42,4 +42,6 @@ their solver settings were changed (``summing_node_operating_point.rst``). The `
 commit 83e2ec9 then met every built row as before, and the cmrr stretch row read 77.5 to 109.3
 dB in 9 of its 10 samples (38.8 to 104.5 dB before the fix); in sample 10 ngspice stopped the
 transient at 420 us with a timestep too small at the reset pin's driver, so that sample has no
-figure. That stop is not yet mended.
+figure. The same deck with trtol 5 instead of 7, run once in plain ngspice, went through in 207
+CPU seconds and read 82.8 dB; it is not adopted, since the whole run then stands near the
+200 CPU-minute budget with three planted faults still to come. That stop is not yet mended.

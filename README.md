@@ -98,7 +98,7 @@ commits change only documents.
 | settled | at most 100 mV | 0.0024 to 0.0062 mV | fast_1p32V_70C | met |
 | active_power | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 31.3 nA | fast_1p32V_70C | met |
-| cmrr, 10 samples (stretch) | at least 60 dB | 77.5 to 109.3 dB in 9 samples | typ_1p20V_27C sample 2 | sample 10 not measured: ngspice stopped its transient at 420 us (timestep too small at the reset pin's driver); a stretch row gates nothing |
+| cmrr, 10 samples (stretch) | at least 60 dB | 77.5 to 109.3 dB in 9 samples | typ_1p20V_27C sample 2 | sample 10 not measured: ngspice stopped its transient at 420 us (timestep too small at the reset pin's driver); the same deck at trtol 5 instead of 7 ran through in plain ngspice and read 82.8 dB, but costs CPU that the budget does not hold; a stretch row gates nothing |
 | function_typical | 39.5 to 40.5 dB | 39.903 dB | typ_1p20V_27C | met |
 | function_corners | 39.5 to 40.5 dB | 39.860 to 39.903 dB | slow_1p08V_70C | met |
 | main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
