@@ -84,8 +84,11 @@ All figures come from the schematic (no layout is drawn yet), from one `.ci/run`
 clone of commit 83e2ec9 on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the
 limits locked for sibchopamp. Its last line was SIGNOFF OPEN: every item that failed is on the
 list in `signoff/pending`. The run used 197.9 CPU minutes (11845 s user, 30 s system) and took
-26.8 minutes on 8 cores, the planted fault included; the budget is 200 CPU minutes. Later
-commits change only documents.
+26.8 minutes on 8 cores, the planted fault included; the budget is 200 CPU minutes. A second
+`.ci/run` on a fresh clone of commit 9fd405b, which changes only documents, gave the same
+figures and used 203.2 CPU minutes (12159 s user, 30 s system, 27.6 minutes elapsed): the run
+sits at the budget and exceeds it by 3 minutes in one of the two runs, so the budget is not
+held with margin and needs cuts.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
@@ -166,9 +169,10 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
 - The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
   sequencer's clock gate has stopped), where the plan expected that to stop it (section
   Verification).
-- The whole sign-off run took 197.9 CPU minutes with one planted fault, against the plan's
-  estimate of about 240 CPU minutes at four faults (section Verification); with three more
-  faults still to come, the budget of 200 will need cuts.
+- The whole sign-off run took 197.9 and 203.2 CPU minutes in two runs of the same circuit with
+  one planted fault, against the plan's estimate of about 240 CPU minutes at four faults
+  (section Verification); it does not hold the budget of 200 with margin, and three more faults
+  are still to come.
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
   Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
