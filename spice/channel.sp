@@ -21,7 +21,8 @@ xprn vdd sumn outp vpr pseudores
 * switch joins an output to a summing node: that path made a divider that closed a fast loop
 * around the first stage, whose offset then sat on the summing nodes at release and came out
 * a hundred times larger (doc/failures/reset_captured_offset.rst).
-* L = 0.13u, since longer NMOS devices leak through the gate into the summing node
+* L = 0.13u, since longer NMOS devices leak through the gate into the summing node (xrcp, xrcn);
+* the output-side switches are the same device
 xrfp outn rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ output side of Cf; 10 kOhm holds it near vcmb
 xrfn outp rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ as xrfp
 xrcp sump rst vcmb vss sg13_lv_nmos w=1u l=0.13u $ summing-node side of Cf
