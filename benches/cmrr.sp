@@ -2,8 +2,10 @@
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
 
-* no kit flip-flops here, so the looser tolerances of ngspice serve and run three times faster
-.options reltol=1e-3 trtol=7
+* no kit flip-flops here, so looser tolerances serve. At reltol = 1e-3 and trtol = 7 sample 10
+* stopped with "timestep too small" at 420 us, and at 2e-3 and 7 sample 2 stopped at 130 us; at
+* 2e-3 and trtol = 5 all ten samples ran, in 156 s for sample 2 (doc/failures/solver_stops.rst)
+.options reltol=2e-3 trtol=5
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}

@@ -198,10 +198,12 @@ def powerdown(options):
 
 def cmrr(options):
     # The common-mode tone sits at --freq and the differential one at --dm-freq, in one record,
-    # so each gain is fitted with the other tone alongside. In mismatch samples the output
-    # offset still settles after reset, by up to 0.14 V with a time constant near 0.3 ms in the
-    # window, which a ramp alone leaves in the 1 kHz fit; so a settling exponential is fitted
-    # too.
+    # so each gain is fitted with the other tone alongside. With the earlier reset
+    # (doc/failures/reset_captured_offset.rst), the output offset of mismatch samples settled
+    # by up to 0.14 V with a time constant near 0.3 ms in the window, which a ramp alone leaves
+    # in the 1 kHz fit, so a settling exponential is fitted too. With the present reset the
+    # output moved by at most 8.5 mV across the window in 10 samples (reltol 2e-3, trtol 5);
+    # the exponential stays in the fit.
     data = load(options.file, ("time", "chop", "vin", "vcmin", "vout"))
     if options.dm_freq == options.freq:
         raise ValueError(f"the two tones must differ, both are at {options.freq:.6g} Hz")

@@ -2,7 +2,8 @@
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
 
-* no kit flip-flops here, so the looser tolerances of ngspice serve and run three times faster
+* no kit flip-flops here, so the looser tolerances of ngspice serve; at reltol = 2e-3 sample 28
+* stopped with "timestep too small" at 80.16 us, so this deck stays at 1e-3
 .options reltol=1e-3 trtol=7
 
 * SUPPLY AND CONTROLS

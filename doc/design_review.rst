@@ -227,3 +227,13 @@ mismatch sample of the startup bench around the release of reset.
        to a summing node (``doc/failures/reset_captured_offset.rst``).
      - startup and function rows; ``make startup-mismatch`` outside CI
        (``doc/startup_mismatch.rst``); cmrr (stretch) in 10 samples
+   * - R26
+     - In the 10 cmrr mismatch samples the output's DC, 90 us after reset opens, lies between
+       -179 and +128 mV (1.8 mV and less referred to the input) and moves toward zero by up to
+       8.5 mV over the following millisecond; the ripple of the same samples is up to 259 mVpp.
+       The cause is not established: the ripple fed back through Cf and demodulated by the input
+       chopper is one candidate, the input chopper's charge-injection imbalance (R11) another.
+     - to be measured
+     - Open; the settled output offset is a row still to be built, predicted by the model
+       (signoff/pending: settled_offset, imbalance_drift).
+     - cmrr (stretch) run at 10 samples; ``doc/failures/solver_stops.rst``

@@ -24,3 +24,88 @@ with the bias enabled, since the sleeping channel has no operating point (its su
 float), and the startup, function and power decks ramp the supply from zero, so the sleeping macro
 starts from the trivial all-zero point. The bias_start deck keeps ``uic``, because its row is
 the start-up of the bias from every node at zero. Each deck was run at all four corners before it was trusted.
+
+Third cut: tolerances and CPU
+-----------------------------
+
+The CI run of the repaired channel took 197.9 and 203.2 CPU minutes in two runs, against a
+budget of 200, and its cmrr sample 10 stopped at 420 us. The runs below measured what the
+channel decks' settings cost. Each is a plain ngspice run, on one core with up to seven others
+busy, of a deck that ``signoff sim`` wrote at typ_1p20V_27C; "stopped" is "timestep too small".
+They show where the time goes: in ``rusage``, device evaluation (matrix load) took 146 of the
+160 s of the gain deck, 1.28 ms an iteration for the channel's 290 MOS devices, and 4.1 ms an
+iteration for the whole macro's 696.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 42
+
+   * - Deck
+     - Setting
+     - Result
+   * - gain
+     - as built: reltol 1e-3, trtol 7, maximum step 200 ns
+     - 160 to 168 s; 18521 accepted and 6561 rejected points, 113433 iterations; 39.9038 dB
+   * - gain
+     - maximum step 1 us
+     - 145 s, 39.9049 dB
+   * - gain
+     - maximum step 2 us
+     - stopped at 270 us
+   * - gain
+     - maximum step 1 us, trtol 10
+     - stopped at 550 us
+   * - gain
+     - maximum step 1 us, vntol 1e-4
+     - stopped at 630 us
+   * - gain
+     - vntol 1e-4
+     - 173 s: no saving
+   * - gain
+     - itl4 5, 20 or 40
+     - 177, 163 and 174 s with the same 113433 iterations: no point needed ten Newton
+       iterations, so the rejected points are truncation-error rejections
+   * - gain
+     - input capacitor as 10 units of ten times the area (timing only, not a design)
+     - 164 s: the 200 unit capacitors cost little
+   * - gain
+     - **reltol 2e-3** (adopted, with passband)
+     - 110 s; 13990 accepted and 3220 rejected points, 77939 iterations; 39.9040 dB. gain and
+       passband then ran at all four corners (``signoff sim``), every figure within 0.002 dB
+       of the CI run at 1e-3
+   * - cmrr, 10 samples
+     - reltol 2e-3, trtol 7
+     - sample 2 stopped at 130.15 us; sample 10 ran, 149 s, 83.3 dB
+   * - cmrr, 10 samples
+     - reltol 1e-3, trtol 5
+     - all ran, 77.13 to 102.35 dB; sample 2 took 228 s
+   * - cmrr, 10 samples
+     - **reltol 2e-3, trtol 5** (adopted)
+     - all ran, 77.87 to 108.15 dB; sample 2 took 156 s
+   * - ripple, 30 samples
+     - reltol 2e-3, trtol 7
+     - sample 28 stopped at 80.16 us; the deck stays at 1e-3
+   * - startup
+     - as built
+     - 868 s in ``signoff sim``; in a plain run with ``rusage``, 274 s up to 400 us (reltol 1e-4)
+       and 680 s after it (reltol 1e-3) for 1.63 ms; ready 345.001 us
+   * - startup
+     - maximum step 1 us
+     - 890 s: 19% fewer accepted points, but 197k iterations against 208k
+   * - startup
+     - reltol 2e-3 after ready
+     - 816 s, settled 0.0026 mV; not adopted: 6% for a deck whose looser tolerances once stopped it
+   * - function
+     - as built; maximum step 1 us; reltol 2e-3 after ready
+     - 623 s, 667 s (39.9036 dB), 608 s (39.9036 dB); neither change adopted
+
+The stops of these runs fall at a chop edge (270, 420 and 550 us) or about 150 ns after one
+(80.16 and 130.15 us), when the clock generator's output phases switch. A waveform of the gain
+deck around 130 us (first-stage outputs, Miller inputs, gates of the pair and the phase lines)
+shows no node slewing to a rail in the dead times: the pair's gates step by about 10 mV at
+each input-phase edge and the first-stage outputs by 2 mV. The cause of the stops is still not
+found; a setting is trusted only once it has run at every corner and sample of its bench.
+
+The cmrr samples of the adopted run also show the output's DC in each sample: from -179 to
++128 mV (20 us averages from 90 us after reset opens), moving toward zero by up to 8.5 mV by
+the end of the window (design review R26).
