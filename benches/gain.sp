@@ -2,9 +2,9 @@
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
 
-* no kit flip-flops here, so looser tolerances serve: at reltol = 2e-3 the deck took 110 s at
-* typ_1p20V_27C against 168 s at 1e-3, with the gain the same to 0.001 dB and every corner run
-* (doc/failures/solver_stops.rst)
+* no kit flip-flops here, so looser tolerances serve: at reltol = 2e-3 the deck needed 78k Newton
+* iterations at typ_1p20V_27C against 113k at 1e-3, with the gain the same to 0.001 dB and every
+* corner run (doc/failures/solver_stops.rst)
 .options reltol=2e-3 trtol=7
 
 * SUPPLY AND CONTROLS

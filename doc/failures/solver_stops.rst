@@ -32,6 +32,10 @@ The CI run of the repaired channel took 197.9 and 203.2 CPU minutes in two runs,
 budget of 200, and its cmrr sample 10 stopped at 420 us. The runs below measured what the
 channel decks' settings cost. Each is a plain ngspice run, on one core with up to seven others
 busy, of a deck that ``signoff sim`` wrote at typ_1p20V_27C; "stopped" is "timestep too small".
+The machine's speed drifts with its host's load: the gain deck at reltol 2e-3 took 139 s alone
+and 109 to 121 s as eight copies at once a few minutes later, and 158 s in a CI run. So the
+seconds below compare only runs made together, and the counts of iterations and points, which
+do not drift, are the steady measure.
 They show where the time goes: in ``rusage``, device evaluation (matrix load) took 146 of the
 160 s of the gain deck, 1.28 ms an iteration for the channel's 290 MOS devices, and 4.1 ms an
 iteration for the whole macro's 696.
@@ -70,7 +74,7 @@ iteration for the whole macro's 696.
      - 164 s: the 200 unit capacitors cost little
    * - gain
      - **reltol 2e-3** (adopted, with passband)
-     - 110 s; 13990 accepted and 3220 rejected points, 77939 iterations; 39.9040 dB. gain and
+     - 13990 accepted and 3220 rejected points, 77939 iterations (31% fewer); 39.9040 dB. gain and
        passband then ran at all four corners (``signoff sim``), every figure within 0.002 dB
        of the CI run at 1e-3
    * - cmrr, 10 samples
@@ -98,6 +102,15 @@ iteration for the whole macro's 696.
    * - function
      - as built; maximum step 1 us; reltol 2e-3 after ready
      - 623 s, 667 s (39.9036 dB), 608 s (39.9036 dB); neither change adopted
+   * - startup and function, four corners
+     - reltol 3e-4 up to ready and 2e-3 after it
+     - both stopped at slow_1p08V_0C (startup at 25.01 us, just after the enable edge;
+       function at 0.25 us, in the supply ramp); at the other corners ready rose at 345 us and
+       the gain read 39.860 to 39.904 dB. Not adopted
+
+The startup and function rows above come from runs made at different times, so their seconds
+also carry the machine's drift; in the ``rusage`` runs the startup deck needed 208k iterations
+as built and 197k at a maximum step of 1 us.
 
 The stops of these runs fall at a chop edge (270, 420 and 550 us) or about 150 ns after one
 (80.16 and 130.15 us), when the clock generator's output phases switch. A waveform of the gain
