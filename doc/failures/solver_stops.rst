@@ -37,8 +37,9 @@ and 109 to 121 s as eight copies at once a few minutes later, and 158 s in a CI 
 seconds below compare only runs made together, and the counts of iterations and points, which
 do not drift, are the steady measure.
 They show where the time goes: in ``rusage``, device evaluation (matrix load) took 146 of the
-160 s of the gain deck, 1.28 ms an iteration for the channel's 290 MOS devices, and 4.1 ms an
-iteration for the whole macro's 696.
+160 s of the gain deck, 1.28 ms an iteration for its 278 MOS devices (266 in the channel, 12 in
+the bench's buffers), and 4.1 ms an iteration for the 696 of the startup deck (354 of them in
+the sequencer's kit cells, 68 in its power domain).
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +86,9 @@ iteration for the whole macro's 696.
      - all ran, 77.13 to 102.35 dB; sample 2 took 228 s
    * - cmrr, 10 samples
      - **reltol 2e-3, trtol 5** (adopted)
-     - all ran, 77.87 to 108.15 dB; sample 2 took 156 s
+     - all ran, 77.87 to 108.15 dB; sample 2 took 156 s. Against the run at 1e-3, the worst
+       sample (2) moved by 0.8 dB, but samples above 80 dB moved by up to 17 dB (sample 4: 100.3
+       and 83.3 dB): there the figure is at the transient's numerical resolution
    * - ripple, 30 samples
      - reltol 2e-3, trtol 7
      - sample 28 stopped at 80.16 us; the deck stays at 1e-3
@@ -112,7 +115,7 @@ The startup and function rows above come from runs made at different times, so t
 also carry the machine's drift; in the ``rusage`` runs the startup deck needed 208k iterations
 as built and 197k at a maximum step of 1 us.
 
-The stops of these runs fall at a chop edge (270, 420 and 550 us) or about 150 ns after one
+The stops of the channel decks fall at a chop edge (270, 420 and 550 us) or about 150 ns after one
 (80.16 and 130.15 us), when the clock generator's output phases switch. A waveform of the gain
 deck around 130 us (first-stage outputs, Miller inputs, gates of the pair and the phase lines)
 shows no node slewing to a rail in the dead times: the pair's gates step by about 10 mV at

@@ -81,27 +81,28 @@ the design review table in `doc/design_review.rst`.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet), from one `.ci/run` on a fresh
-clone of commit 83e2ec9 on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the
+clone of commit 45ef202 on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the
 limits locked for sibchopamp. Its last line was SIGNOFF OPEN: every item that failed is on the
-list in `signoff/pending`. The run used 197.9 CPU minutes (11845 s user, 30 s system) and took
-26.8 minutes on 8 cores, the planted fault included; the budget is 200 CPU minutes. A second
-`.ci/run` on a fresh clone of commit 9fd405b, which changes only documents, gave the same
-figures and used 203.2 CPU minutes (12159 s user, 30 s system, 27.6 minutes elapsed): the run
-sits at the budget and exceeds it by 3 minutes in one of the two runs, so the budget is not
-held with margin and needs cuts.
+list in `signoff/pending`. The run used 196.4 CPU minutes (11757 s user, 30 s system) and took
+26.2 minutes on 8 cores, the planted fault included; the budget is 200 CPU minutes. The same
+work, in a `.ci/run` of commit 99c7590 half an hour earlier (it differs only in a test of the
+loops bench and in documents), used 220.4 CPU minutes (13222 s user, 36 s system, 29.5 minutes
+elapsed), and two runs of the circuit before the last bench changes used 197.9 and 203.2. This
+machine's speed drifts with its host's load by about 20% (`doc/failures/solver_stops.rst`), so
+the budget is met in some runs and missed in others: it is not held with margin.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
 | gain_1k | 39.5 to 40.5 dB | 39.863 to 39.904 dB | slow_1p08V_70C | met |
 | low_corner | at most 10 Hz | 0.93 to 5.04 Hz | fast_1p32V_70C | met |
-| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.55 to 1.22 dB | slow_1p08V_0C | met |
+| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.54 to 1.22 dB | slow_1p08V_0C | met |
 | noise (estimate) | at most 3 uVrms | 6.38 to 7.45 uVrms | fast_1p32V_70C | unmet after three attempts (`doc/noise_attempts.rst`) |
 | ripple, 30 samples | at most 400 mVpp | 259.1 mVpp | typ_1p20V_27C sample 2 | met |
 | ready | at most 500 us | 345 us | every corner | met |
 | settled | at most 100 mV | 0.0024 to 0.0062 mV | fast_1p32V_70C | met |
 | active_power | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 31.3 nA | fast_1p32V_70C | met |
-| cmrr, 10 samples (stretch) | at least 60 dB | 77.5 to 109.3 dB in 9 samples | typ_1p20V_27C sample 2 | sample 10 not measured: ngspice stopped its transient at 420 us (timestep too small at the reset pin's driver); the same deck at trtol 5 instead of 7 ran through in plain ngspice and read 82.8 dB, but costs CPU that the budget does not hold; a stretch row gates nothing |
+| cmrr, 10 samples (stretch) | at least 60 dB | 77.9 to 108.2 dB | typ_1p20V_27C sample 2 | met; above about 80 dB a sample's figure is at the transient's numerical resolution: between reltol 1e-3 and 2e-3 (trtol 5) sample 4 read 100.3 and 83.3 dB, while the worst, sample 2, read 77.1 and 77.9 dB |
 | function_typical | 39.5 to 40.5 dB | 39.903 dB | typ_1p20V_27C | met |
 | function_corners | 39.5 to 40.5 dB | 39.860 to 39.903 dB | slow_1p08V_70C | met |
 | main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
@@ -139,12 +140,12 @@ pins and the output against the 50 uV amplitude of the source):
 
 | corner | at the pins (dB) | from the source (dB) |
 |---|---|---|
-| typ_1p20V_27C | 39.90 | 39.57 |
+| typ_1p20V_27C | 39.90 | 39.58 |
 | slow_1p08V_0C | 39.88 | 39.52 |
-| slow_1p08V_70C | 39.86 | 39.50 |
+| slow_1p08V_70C | 39.86 | 39.51 |
 | fast_1p32V_70C | 39.88 | 39.59 |
 
-From the source the gain is 0.29 to 0.36 dB lower; at slow_1p08V_70C it sits at 39.50 dB, on
+From the source the gain is 0.29 to 0.36 dB lower; at slow_1p08V_70C it sits at 39.51 dB, on
 the edge of the row's lower limit. A user who reads the gain from the electrode must count this
 divider.
 
@@ -169,10 +170,15 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
 - The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
   sequencer's clock gate has stopped), where the plan expected that to stop it (section
   Verification).
-- The whole sign-off run took 197.9 and 203.2 CPU minutes in two runs of the same circuit with
-  one planted fault, against the plan's estimate of about 240 CPU minutes at four faults
-  (section Verification); it does not hold the budget of 200 with margin, and three more faults
-  are still to come.
+- The whole sign-off run took 196.4 and 220.4 CPU minutes in two runs of the same work with one
+  planted fault (197.9 and 203.2 before the gain, passband and cmrr decks moved to looser
+  tolerances), against the plan's estimate of about 240 CPU minutes at four faults (section
+  Verification). It does not hold the budget of 200 with margin, and three more faults are
+  still to come. Device evaluation takes most of the time: 4.1 ms an iteration for the 696 MOS
+  devices of a whole-macro deck, 354 of them in the sequencer's kit cells, against 1.28 ms for
+  the 278 of a channel deck. The looser settings tried beyond those adopted either stopped a
+  deck with "timestep too small" at some corner or sample, saved little, or have not been run at
+  every corner (`doc/failures/solver_stops.rst`).
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
   Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
