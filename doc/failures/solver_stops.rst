@@ -122,6 +122,15 @@ shows no node slewing to a rail in the dead times: the pair's gates step by abou
 each input-phase edge and the first-stage outputs by 2 mV. The cause of the stops is still not
 found; a setting is trusted only once it has run at every corner and sample of its bench.
 
+A diagnostic run, not a design: with linear 40 fF capacitors in place of the MOS capacitors of
+the clock generator's delay lines, two of five stopping cases ran through (ripple sample 28 at
+reltol 2e-3; cmrr sample 10 at 1e-3 and trtol 7), and three still stopped (the gain deck at a
+maximum step of 2 us, and of 1 us with trtol 10, at 270 us; cmrr sample 2 at 2e-3 and trtol 7,
+now at 90.16 us instead of 130.15 us). The delay lines' MOS capacitors are therefore not the
+one cause. At the stop of ripple sample 28 the output phase's delay line was switching (its
+inner nodes between -0.02 and 1.16 V), and over the last five points every node stayed within
+50 mV of the rails (the highest, the delay line's output out1_late, at 1.246 V).
+
 The cmrr samples of the adopted run also show the output's DC in each sample: from -179 to
 +128 mV (20 us averages from 90 us after reset opens), moving toward zero by up to 8.5 mV by
 the end of the window (design review R26).
