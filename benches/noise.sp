@@ -129,7 +129,8 @@ let source_b = 0
 * 30 mV until the drive current changes sign, then narrows the bracket by false position
 * (Illinois). The leakage moves with the level by about 0.2 pA/mV, so a few mV matter. The
 * drive current is resolved only to about 0.5 pA: two levels 1 uV apart gave 0.4 and -0.2 pA at
-* typ_1p20V_27C, with reltol at 1e-4 or 1e-6.
+* typ_1p20V_27C, with reltol at 1e-4 or 1e-6 and abstol at 1e-13; at the present abstol of
+* 1e-12, two levels 18 uV apart gave -0.06 and -0.61 pA there.
 * So the search also ends once the bracket is 20 uV wide, and the post script accepts what the
 * drives supply there within that resolution. The current tolerance is ngspice's default of
 * 1 pA: at 0.1 pA the solver failed at some levels at fast_1p32V_70C, shunt or no shunt.
