@@ -131,6 +131,15 @@ one cause. At the stop of ripple sample 28 the output phase's delay line was swi
 inner nodes between -0.02 and 1.16 V), and over the last five points every node stayed within
 50 mV of the rails (the highest, the delay line's output out1_late, at 1.246 V).
 
+Further diagnostic runs on three of the stopping cases (ripple sample 28 at reltol 2e-3, cmrr
+sample 2 at 2e-3 and trtol 7, the gain deck at a maximum step of 2 us): the bias block's three
+rppd resistors as ideal resistors of their operating values at typ_1p20V_27C (79.4, 235.2 and
+360.1 kOhm) did not clear the gain and cmrr cases; ``rshunt=1e12`` cleared the cmrr case only;
+``method=trap``, ``klu`` and ideal drives of ben and rst cleared neither; the ripple case, the
+most marginal, ran in every variant. The gain case stops at the chop edge at 270 us after three
+steps of the full 2 us, and in the last accepted points the only nodes that moved were the
+midpoints of the clock generator's stacked gates (up to 0.8 V, drifting between edges).
+
 The cmrr samples of the adopted run also show the output's DC in each sample: from -179 to
 +128 mV (20 us averages from 90 us after reset opens), moving toward zero by up to 8.5 mV by
 the end of the window (design review R26).
