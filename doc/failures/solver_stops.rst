@@ -137,8 +137,9 @@ rppd resistors as ideal resistors of their operating values at typ_1p20V_27C (79
 360.1 kOhm) did not clear the gain and cmrr cases; ``rshunt=1e12`` cleared the cmrr case only;
 ``method=trap``, ``klu`` and ideal drives of ben and rst cleared neither; the ripple case, the
 most marginal, ran in every variant. The gain case stops at the chop edge at 270 us after three
-steps of the full 2 us, and in the last accepted points the only nodes that moved were the
-midpoints of the clock generator's stacked gates (up to 0.8 V, drifting between edges).
+steps of the full 2 us; over its last accepted steps the nodes that moved most were the
+midpoints of the clock generator's stacked gates, near 0.8 V and drifting by about 10 mV a step
+between edges.
 
 The cmrr samples of the adopted run also show the output's DC in each sample: from -179 to
 +128 mV (20 us averages from 90 us after reset opens), moving toward zero by up to 8.5 mV by
