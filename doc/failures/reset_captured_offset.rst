@@ -44,4 +44,6 @@ dB in 9 of its 10 samples (38.8 to 104.5 dB before the fix); in sample 10 ngspic
 transient at 420 us with a timestep too small at the reset pin's driver, so that sample has no
 figure. The same deck with trtol 5 instead of 7, run once in plain ngspice, went through in 207
 CPU seconds and read 82.8 dB; it is not adopted, since the whole run then stands near the
-200 CPU-minute budget with three planted faults still to come. That stop is not yet mended.
+200 CPU-minute budget with three planted faults still to come. The cmrr deck has since moved to
+reltol 2e-3 and trtol 5, and the ``.ci/run`` of commit 45ef202 read 77.9 to 108.2 dB in all 10
+samples (``solver_stops.rst``).
