@@ -4,11 +4,15 @@ The copy must stay the channel of spice/channel.sp apart from the named breaks, 
 margins belong to another circuit.
 """
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+import cdl_to_spice  # noqa: E402  (its logical_lines joins continuation lines)
+
 CHANNEL = ROOT / "spice" / "channel.sp"
 LOOPS = ROOT / "benches" / "loops.sp"
 
@@ -27,26 +31,20 @@ BENCH_ONLY = {"cl"}
 
 
 def statements(lines):
-    """Instance statements with continuations joined and comments dropped."""
-    joined = []
-    for raw in lines:
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError(f"continuation line with nothing before it: {raw!r}")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-    return joined
+    """Instance statements with continuations joined and comments dropped.
+
+    A SPICE '$' comment ends at its own line, so it is cut before the continuations are joined.
+    """
+    text = "\n".join(line.split("$", 1)[0] for line in lines)
+    return [line for _, line in cdl_to_spice.logical_lines(text)]
 
 
 def channel_instances(text):
     match = re.search(r"^\.subckt channel .*?$(.*?)^\.ends channel", text, re.S | re.M)
     if not match:
         raise ValueError("no .subckt channel in spice/channel.sp")
-    return {s.split()[0]: s.split()[1:] for s in statements(match.group(1).splitlines())}
+    split = (statement.split() for statement in statements(match.group(1).splitlines()))
+    return {name: fields for name, *fields in split}
 
 
 def bench_instances(text):
@@ -80,8 +78,10 @@ def differences(channel_text, bench_text):
     for name, fields in channel.items():
         if name not in bench:
             found.append(f"{name} is missing from the loops bench")
-        elif renamed(name, fields) != bench[name]:
-            found.append(f"{name}: channel {' '.join(renamed(name, fields))} against bench "
+            continue
+        expected = renamed(name, fields)
+        if expected != bench[name]:
+            found.append(f"{name}: channel {' '.join(expected)} against bench "
                          f"{' '.join(bench[name])}")
     for name in bench:
         if name not in channel and name not in BENCH_ONLY:
