@@ -207,7 +207,7 @@ mismatch sample of the startup bench around the release of reset.
        clock gate has stopped it; function ends one tone period after ready; power averages ten
        chop periods; passband and cmrr in one multi-tone transient each; only read nodes saved;
        gain, passband and cmrr at reltol 2e-3 (``doc/failures/solver_stops.rst``). Still open:
-       three CI runs of the same work used 196.4, 208.2 and 220.4 CPU minutes.
+       four CI runs of the same work used 196.4, 199.1, 208.2 and 220.4 CPU minutes.
      - ``.ci/run`` prints the run's CPU total; README gives the figure of the CI run
    * - R24
      - The schematic carried no wire loads, so Cg, the summing nodes and the phase lines were

@@ -88,10 +88,12 @@ list in `signoff/pending`. The run used 196.4 CPU minutes (11757 s user, 30 s sy
 work, in a `.ci/run` of commit 99c7590 half an hour earlier (it differs only in a test of the
 loops bench and in documents), used 220.4 CPU minutes (13222 s user, 36 s system, 29.5 minutes
 elapsed), and a third on commit 63620dd (documents only after 45ef202) gave the same figures
-in 208.2 CPU minutes (12459 s user, 32 s system, 27.5 minutes elapsed). Two runs of the circuit
-before the last bench changes used 197.9 and 203.2. This machine's speed drifts with its host's
-load by about 20% (`doc/failures/solver_stops.rst`), so the budget is met in some runs and
-missed in others: it is not held with margin.
+in 208.2 CPU minutes (12459 s user, 32 s system, 27.5 minutes elapsed), and a fourth on commit
+6664b9e (a simpler loops-copy test since then) in 199.1 (11915 s user, 30 s system, 26.5 minutes
+elapsed), again with the same figures. Two runs of the circuit before the last bench changes
+used 197.9 and 203.2. This machine's speed drifts with its host's load by about 20%
+(`doc/failures/solver_stops.rst`), so the budget is met in some runs and missed in others: it
+is not held with margin.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
@@ -172,8 +174,8 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
 - The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
   sequencer's clock gate has stopped), where the plan expected that to stop it (section
   Verification).
-- The whole sign-off run took 196.4, 208.2 and 220.4 CPU minutes in three runs of the same work
-  with one planted fault (197.9 and 203.2 before the gain, passband and cmrr decks moved to looser
+- The whole sign-off run took 196.4, 199.1, 208.2 and 220.4 CPU minutes in four runs of the
+  same work with one planted fault (197.9 and 203.2 before the gain, passband and cmrr decks moved to looser
   tolerances), against the plan's estimate of about 240 CPU minutes at four faults (section
   Verification). It does not hold the budget of 200 with margin, and three more faults are
   still to come. Device evaluation takes most of the time: 4.1 ms an iteration for the 696 MOS
