@@ -42,7 +42,7 @@ clean:
 
 # RUNS OUTSIDE CI
 # The main bench (the whole macro with a 1 kHz tone) at typical, built from a fresh clone.
-.PHONY: function crossings startup-mismatch
+.PHONY: function crossings startup-mismatch ripple-corners
 function: all
 	signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C --out build/signoff/function
 
@@ -55,3 +55,8 @@ crossings: all
 startup-mismatch: all
 	signoff sim signoff/extra/startup_mismatch.toml startup -j $(or $(JOBS),4) \
 	  --out build/signoff/startup_mismatch
+
+# The ripple bench in 30 mismatch samples at each locked corner.
+ripple-corners: all
+	signoff sim signoff/extra/ripple_corners.toml ripple -j $(or $(JOBS),4) \
+	  --out build/signoff/ripple_corners

@@ -146,6 +146,22 @@ def startup(options):
     }
 
 
+def settle(options):
+    """Settled change of the channel deck, from the ready time that its sequencer edges give
+    to the end of the settling window."""
+    data = load(options.file, ("time", "chop", "vout"))
+    t = data["time"]
+    if not options.end > options.ready:
+        raise ValueError(f"--end {options.end:.6g} s is not after --ready {options.ready:.6g} s")
+    if options.ready < t[0] or options.end > t[-1]:
+        raise ValueError(
+            f"record {t[0]:.6g} to {t[-1]:.6g} s does not cover ready at {options.ready:.6g} s "
+            f"and the end at {options.end:.6g} s")
+    edges = measure.chop_edges(t, data["chop"], logic_level(data["chop"], "chop"))
+    change = measure.settled_change(t, data["vout"], edges, options.ready, options.end)
+    return {"settle_mv": change * 1e3}
+
+
 def ready_over_window(data, options):
     """Fail unless ready stays high from t_start to t_stop."""
     if not high_over(data, "ready", options.t_start, options.t_stop,
@@ -252,6 +268,9 @@ def parser():
     command = bench("startup", startup, window=False)
     command.add_argument("--settle-at", dest="settle_at", type=number, required=True)
     command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
+    command = bench("settle", settle, window=False)
+    command.add_argument("--ready", type=number, required=True)
+    command.add_argument("--end", type=number, required=True)
     bench("function", function, tone=True).add_argument(
         "--ready-edge", dest="ready_edge", type=int, required=True)
     command = bench("power", power)
