@@ -192,6 +192,21 @@ def period_averages(t, v, edges):
     return centres, averages
 
 
+def settled_change(t, v, edges, start, stop):
+    """Change between the average over the first whole chop period from start and the one
+    over the last whole period ending by stop, as a magnitude."""
+    t, v = _series(t, ("signal", v))
+    edges = _edges(t, edges)
+    first = np.flatnonzero(edges >= start)
+    last = np.flatnonzero(edges <= stop)
+    if len(first) < 2 or len(last) < 2 or last[-1] - 1 < first[0]:
+        raise ValueError(
+            f"no whole chop periods both after {start:.6g} s and before {stop:.6g} s")
+    _, early = period_averages(t, v, edges[first[0]:first[0] + 2])
+    _, late = period_averages(t, v, edges[last[-1] - 1:last[-1] + 1])
+    return float(abs(late[0] - early[0]))
+
+
 def mean_over_periods(t, v, edges):
     t, v = _series(t, ("signal", v))
     edges = _edges(t, edges)
@@ -232,7 +247,10 @@ def _solve(basis, v, terms, freqs):
 
 def _fit_tones(t, v, freqs, drift, settle=False):
     """Least-squares fit of an offset, a sine at each frequency, an optional ramp and an
-    optional settling exponential, whose time constant is the best of SETTLE_TAUS."""
+    optional settling exponential, whose time constant is the best of SETTLE_TAUS.
+
+    Returns each tone's amplitude, the residual, and each tone's cosine and sine
+    coefficients with their phase counted from t[0]."""
     t, v = _series(t, ("signal", v))
     freqs = [float(freq) for freq in freqs]
     if not freqs or any(not freq > 0 for freq in freqs):
@@ -279,13 +297,12 @@ def _fit_tones(t, v, freqs, drift, settle=False):
         solution, residual = fit((low + high) / 2)
     else:
         solution, residual = _solve(np.column_stack(columns), v, terms, freqs)
-    amplitudes = [math.hypot(solution[1 + 2 * index], solution[2 + 2 * index])
-                  for index in range(len(freqs))]
-    return amplitudes, residual
+    pairs = [(solution[1 + 2 * index], solution[2 + 2 * index]) for index in range(len(freqs))]
+    return [math.hypot(*pair) for pair in pairs], residual, pairs
 
 
 def _fit_tone(t, v, freq, drift):
-    amplitudes, residual = _fit_tones(t, v, [freq], drift)
+    amplitudes, residual, _ = _fit_tones(t, v, [freq], drift)
     return amplitudes[0], residual
 
 
@@ -321,8 +338,9 @@ def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level, others=(), settle=
     centres, averages_in = period_averages(t, vin, edges)
     _, averages_out = period_averages(t, vout, edges)
     tones = [freq, *others]
-    amplitudes_in, residual_in = _fit_tones(centres, averages_in, tones, drift=True, settle=settle)
-    amplitudes_out, _ = _fit_tones(centres, averages_out, tones, drift=True, settle=settle)
+    amplitudes_in, residual_in, _ = _fit_tones(centres, averages_in, tones, drift=True,
+                                               settle=settle)
+    amplitudes_out, _, _ = _fit_tones(centres, averages_out, tones, drift=True, settle=settle)
     amplitude_in, amplitude_out = amplitudes_in[0], amplitudes_out[0]
     if not amplitude_in > 0 or residual_in > 0.05 * amplitude_in:
         raise ValueError(
@@ -331,3 +349,21 @@ def gain_db(t, vin, vout, chop, freq, t_start, t_stop, level, others=(), settle=
     if not amplitude_out > 0:
         raise ValueError(f"vout carries no tone at {freq:.6g} Hz")
     return 20 * math.log10(amplitude_out / amplitude_in)
+
+
+def without_tone(t, v, edges, freq):
+    """v less its tone at freq, fitted to the chop-period averages between the first and last
+    edge with an offset, a ramp and a settling exponential beside it."""
+    t, v = _series(t, ("signal", v))
+    edges = _edges(t, edges, least=3)
+    centres, averages = period_averages(t, v, edges)
+    _, _, pairs = _fit_tones(centres, averages, [freq], drift=True, settle=True)
+    cosine, sine = pairs[0]
+
+    # a period average scales a tone by sin(x)/x, x = pi f T
+    x = math.pi * freq * float(np.median(np.diff(edges)))
+    if not x < 0.5 * math.pi:
+        raise ValueError(f"a tone at {freq:.6g} Hz is too fast for chop periods of this length")
+    scale = x / math.sin(x)
+    phase = 2 * math.pi * freq * (t - centres[0])
+    return v - scale * (cosine * np.cos(phase) + sine * np.sin(phase))

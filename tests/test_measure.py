@@ -161,6 +161,45 @@ def test_mean_over_periods_counts_whole_periods():
         measure.mean_over_periods(t, current, [0, 400e-6])
 
 
+def test_settled_change_takes_the_first_and_last_whole_periods():
+    # a ramp of 1 V/ms: the averages over the periods from 105 us and to 965 us are centred
+    # at 115 and 955 us
+    t = time_grid(1e-3, 0.2e-6, seed=5)
+    edges = PHASE + PERIOD * np.arange(50)
+    ramp = 0.1 + 1e3 * t
+    assert measure.settled_change(t, ramp, edges, 101e-6, 970e-6) == pytest.approx(0.84, rel=1e-9)
+    assert measure.settled_change(t, -ramp, edges, 101e-6, 970e-6) == pytest.approx(0.84, rel=1e-9)
+    # a start just past an edge waits for the next one
+    assert measure.settled_change(t, ramp, edges, 105.1e-6, 970e-6) == pytest.approx(0.82, rel=1e-9)
+    assert measure.settled_change(t, ramp, edges, 101e-6, 964.9e-6) == pytest.approx(0.82, rel=1e-9)
+    with pytest.raises(ValueError, match="no whole chop periods"):
+        measure.settled_change(t, ramp, edges, 500e-6, 510e-6)
+
+
+def test_without_tone_keeps_a_step():
+    # a 40 mV settling step, a 5 mV tone at 1 kHz and the chop ripple
+    times, levels = triangle_points(2.1e-3, 0.075)
+    t = time_grid(2.1e-3, 0.2e-6, times, seed=7)
+    step = 0.01 - 0.04 * np.exp(-t / 100e-6)
+    tone = 5e-3 * np.sin(2 * np.pi * 1e3 * t + 0.9)
+    vout = step + tone + np.interp(t, times, levels)
+    edges = PHASE + PERIOD * np.arange(88)
+    cleaned = measure.without_tone(t, vout, edges, 1e3)
+    within = (t >= edges[0]) & (t <= edges[-1])
+    assert cleaned[within] == pytest.approx((step + np.interp(t, times, levels))[within], abs=2e-5)
+
+    # the change of the step alone, and the tone's share that it keeps out
+    expected = measure.settled_change(t, step, edges, edges[0], edges[-1])
+    assert measure.settled_change(t, cleaned, edges, edges[0], edges[-1]) == pytest.approx(
+        expected, abs=2e-5)
+    assert abs(measure.settled_change(t, vout, edges, edges[0], edges[-1]) - expected) > 1e-3
+
+    with pytest.raises(ValueError, match="at least 3"):
+        measure.without_tone(t, vout, edges[:2], 1e3)
+    with pytest.raises(ValueError, match="too fast"):
+        measure.without_tone(t, vout, edges, 30e3)
+
+
 def test_ripple_picks_worst_period_either_order():
     times, levels = triangle_points(400e-6, 0.075)
     for worst in (3, 15):
@@ -189,11 +228,11 @@ def test_tone_amplitude_with_settling():
     for tau in (0.3e-3, 60e-6):
         v = 0.2 + 5e-3 * np.sin(2 * np.pi * 2e3 * t) + 0.14 * np.exp(-t / tau) + 1e-4 * np.cos(
             2 * np.pi * 1e3 * t + 0.4)
-        amplitudes, _ = measure._fit_tones(t, v, [1e3, 2e3], drift=True, settle=True)
+        amplitudes, _, _ = measure._fit_tones(t, v, [1e3, 2e3], drift=True, settle=True)
         assert amplitudes[0] == pytest.approx(1e-4, rel=0.05)
         assert amplitudes[1] == pytest.approx(5e-3, rel=0.01)
         # a ramp alone leaves the settling in the 1 kHz tone
-        ramp_only, _ = measure._fit_tones(t, v, [1e3, 2e3], drift=True)
+        ramp_only, _, _ = measure._fit_tones(t, v, [1e3, 2e3], drift=True)
         assert abs(ramp_only[0] - 1e-4) > 1e-4
     with pytest.raises(ValueError, match="cannot fit"):
         measure._fit_tones(t[:6], v[:6], [1e3, 2e3], drift=True, settle=True)
