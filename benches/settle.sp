@@ -48,11 +48,13 @@ xch vdd 0 inp inn outp outn chop ben rst channel
 .tran 1n 2.006m 0 200n
 
 .control
-* Loosen reltol to the gain deck's 2e-3 once ready would have risen. tran ignores an option
-* changed after a stop, so the run is a .tran card resumed.
+* Loosen to reltol 2e-3 and trtol 5 once ready would have risen. At trtol 7, mismatch samples 2
+* and 3 stopped with "timestep too small" at 1.37 and 0.59 ms (failure note *Solver stops on
+* the settle bench*).
+* tran ignores an option changed after a stop, so the run is a .tran card resumed.
 stop when time > 350u
 run
-option reltol=2e-3
+option reltol=2e-3 trtol=5
 delete all
 resume
 let vout = v(outp)-v(outn)

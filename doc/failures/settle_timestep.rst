@@ -1,0 +1,24 @@
+Solver stops on the settle bench
+================================
+
+The first cut of the settle bench ran at reltol 1e-3 and trtol 7 up to 350 us and at reltol
+2e-3 with trtol 7 after it. Without mismatch it ran at typ_1p20V_27C in 168 CPU seconds. In
+its first ``signoff sim`` run at three mismatch samples (2026-12-25, schematic), sample 1 ran
+(209 s, 2.21 mV) and two samples stopped with "timestep too small":
+
+- sample 2 at 1.37016 ms, "trouble with node xdrv_ben.net1";
+- sample 3 at 0.590096 ms, "trouble with node xdrv_rst.net1".
+
+Both stops fall 96 and 160 ns after a rising chop edge, when the clock generator's output
+phases switch, as in the stops of the other channel decks (*Transient solver stops on the
+chopped benches*). The nodes named are inner nodes of the bench buffers of bias_en and rst,
+which are static by then, so the name says little about the cause.
+
+Cause: not found, as for the other channel decks. The stops follow the looser tolerance after
+350 us.
+
+Fix: after 350 us the deck runs at reltol 2e-3 and trtol 5, the setting that the cmrr bench
+adopted for the same kind of stop. In plain ngspice runs of the decks that ``signoff sim``
+wrote, samples 2 and 3 then ran through, in 194 and 204 CPU seconds (0.071 and 1.98 mV).
+Moving the loosening from 350 us to 60 us, once the bias is up, saved 0 to 10% in one run of
+each sample and left the release of reset at the looser tolerance, so it was not adopted.
