@@ -19,6 +19,10 @@ Cause: not found, as for the other channel decks. The stops follow the looser to
 
 Fix: after 350 us the deck runs at reltol 2e-3 and trtol 5, the setting that the cmrr bench
 adopted for the same kind of stop. In plain ngspice runs of the decks that ``signoff sim``
-wrote, samples 2 and 3 then ran through, in 194 and 204 CPU seconds (0.071 and 1.98 mV).
+wrote, samples 2 and 3 then ran through, in 194 and 204 CPU seconds (0.071 and 1.98 mV), and
+in the row's own run all three samples ran (the note *Channel settling in mismatch*).
 Moving the loosening from 350 us to 60 us, once the bias is up, saved 0 to 10% in one run of
 each sample and left the release of reset at the looser tolerance, so it was not adopted.
+Running the whole deck at reltol 2e-3 and trtol 5 from time zero ran samples 1 and 3 in 214 and
+191 s against 229 and 215 s in the ``signoff sim`` run, but moved their figures from 1.87 and
+1.98 mV to 2.09 and 2.13 mV, so it was not adopted either.

@@ -1,0 +1,98 @@
+Channel settling in mismatch
+============================
+
+The locked settled row reads the whole-macro function run, which has no mismatch, so its
+figure (a few uV) comes from a symmetric circuit. The settle bench measures the same figure on
+the channel alone in mismatch samples, so that an offset captured or released by the reset is
+seen. Its own row, ``settled_channel``, holds the change to at most 100 mV in each of 3
+mismatch samples at typ_1p20V_27C.
+
+The bench
+---------
+
+``benches/settle.sp`` contains the channel (``spice/channel.sp`` with ``spice/chopota.sp``)
+without the sequencer. The supply ramps up from zero in 1 us with every node at zero, since the
+channel asleep has no operating point of its own. bias_en, rst and chop come from kit buffers
+(sg13g2_buf_2) driven by PWL sources with 0.5 ns edges, chop from the macro decks' own source
+(``benches/chop.sp``, rising at 10 us and every 20 us after).
+
+The sequencer's times were taken from its RTL and the macro decks, and checked against the
+macro decks' chop source. Enable is placed 5 us before a rising chop edge, as at 25 us in the
+macro decks, so every interval from enable is the macro's. Each edge below starts 3 ns after
+its chop edge, since the sequencer's outputs lag the clock.
+
+=====================  ====================  ===============  =================
+event                  rising chop edge      macro decks      settle bench
+                       after enable
+=====================  ====================  ===============  =================
+enable                                       25 us            5 us (no pin)
+bias_en rises          2nd                   50 us            30.003 us
+rst falls              14th                  290 us           270.003 us
+ready rises            18th                  370 us           350.003 us (no pin)
+end of the window      enable + 2 ms         2.025 ms         2.005 ms
+=====================  ====================  ===============  =================
+
+The electrode on inp steps by -50 mV between 1.5 and 4 us, while the channel sleeps, through
+its 10 kOhm and 8.2 nF, so the step reaches the pin before the bias comes up. A constant source
+would sit across the electrode's capacitor at the operating point and never reach the pin.
+
+The figure is the magnitude of the change between the differential output averaged over the
+first whole chop period from ready (370 to 390 us) and over the last one ending by the end of
+the window (1970 to 1990 us). The post line gives ready and the end time, and the subcommand
+fails unless the record covers both.
+
+The run is at reltol 1e-3 and trtol 7 up to ready, and at reltol 2e-3 and trtol 5 after it. At
+trtol 7 after ready two of the three samples stopped (failure note *Solver stops on the settle
+bench*).
+
+Results
+-------
+
+Schematic, ``signoff sim signoff/sibchopamp.toml settle --corner typ_1p20V_27C --samples 3
+-j 2`` on 2026-12-25. CPU seconds are those of each ngspice process, read from the process
+table every 2 s while the run went on.
+
+==========  ====================  =========  ===========  ==============  ==============
+sample      settled change (mV)   CPU (s)    offset (mV)  slope (mV/ms)   ripple (mVpp)
+==========  ====================  =========  ===========  ==============  ==============
+1           1.87                  229        3.9          -1.17           81
+2           0.071                 224        19.0         +0.04           255
+3           1.98                  215        -2.4         +1.25           34
+==========  ====================  =========  ===========  ==============  ==============
+
+Every sample meets the row with a wide margin. The CPU budget of the row is 240 s a sample,
+so its margin of 5 to 10% is less than this machine's drift of about 20% with its host's load. The same deck without mismatch gave 0.0004 mV
+(168 CPU seconds, with trtol 7 after ready). The offset is the period average at ready, the
+slope is a straight-line fit of the period averages from 420 us to 2 ms, and the ripple is the
+output's peak-to-peak in the last 100 us. In an earlier run with trtol 7 after ready, sample 1
+read 2.21 mV against 1.87 mV here, so a few tenths of a mV of the figure is numerical.
+
+The waveforms
+-------------
+
+The output waveforms of the three samples were read around the release of reset and at the end
+of the window.
+
+- While reset is closed the differential output sits within 2.4 mV of zero (-2.2, 2.3 and
+  0.3 mV in samples 1 to 3).
+- At the release it moves to the sample's offset (3.9, 19.0 and -2.4 mV) with a time constant
+  of 11 to 15 us, so it has settled well before ready, 80 us later. That time constant fits
+  the closed loop's upper corner near 10 kHz.
+- After that the output drifts slowly and nearly linearly: by -1.17 and +1.25 mV/ms in samples
+  1 and 3, whose fits to an exponential give time constants of 80 and 57 ms, and by 0.04 mV/ms
+  in sample 2. That drift is most of the settled figure. Our reading is that the summing nodes
+  start from vcmb at the release and then relax towards their own level, set by the leakage
+  through the pseudo-resistors, with the pseudo-resistors' time constant (the low corner
+  of about 1 to 5 Hz gives 30 to 170 ms). This has not been checked on the summing nodes.
+- The chopper ripple is that of the ripple bench's same sample: sample 2, the worst of the
+  ripple row, has 255 mVpp here against 259 mVpp there.
+
+What was not run
+----------------
+
+- Only typ_1p20V_27C and three samples. The slow and fast corners and more samples have not
+  been run in mismatch on this bench.
+- The bench has no sequencer, so ready is not measured here. The whole-macro function run
+  checks that ready rises on the 18th rising chop edge.
+- The summing nodes and the Cf plates were not saved, so the reading of the slow drift is not
+  confirmed.
