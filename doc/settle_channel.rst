@@ -80,10 +80,16 @@ of the window.
   the closed loop's upper corner near 10 kHz.
 - After that the output drifts slowly and nearly linearly: by -1.17 and +1.25 mV/ms in samples
   1 and 3, whose fits to an exponential give time constants of 80 and 57 ms, and by 0.04 mV/ms
-  in sample 2. That drift is most of the settled figure. Our reading is that the summing nodes
-  start from vcmb at the release and then relax towards their own level, set by the leakage
-  through the pseudo-resistors, with the pseudo-resistors' time constant (the low corner
-  of about 1 to 5 Hz gives 30 to 170 ms). This has not been checked on the summing nodes.
+  in sample 2. That drift is most of the settled figure.
+- A plain ngspice run of sample 1 with the summing nodes saved (the same deck as ``signoff
+  sim`` wrote, 205 CPU seconds, the same 1.87 mV) shows both summing nodes at vcmb while
+  reset is closed, 0.17 mV under it from 60 us after the release on, and within 4 uV of each
+  other, all steady to a few uV over the window. So the loop holds them, and the drift comes
+  from charge building up on Cf: 1.17 mV/ms on 3 pF is a difference of about 3.5 pA between
+  the currents into the two summing nodes (the pair's gate current, the compensating devices
+  and the switches, each with its mismatch), which the pseudo-resistors take over with their
+  time constant of tens of ms. This reading of the cause is ours; the currents were not
+  measured one by one.
 - The chopper ripple is that of the ripple bench's same sample: sample 2, the worst of the
   ripple row, has 255 mVpp here against 259 mVpp there.
 
@@ -94,5 +100,5 @@ What was not run
   been run in mismatch on this bench.
 - The bench has no sequencer, so ready is not measured here. The whole-macro function run
   checks that ready rises on the 18th rising chop edge.
-- The summing nodes and the Cf plates were not saved, so the reading of the slow drift is not
-  confirmed.
+- The summing nodes were saved in one sample only, and the currents into them were not
+  measured one by one.
