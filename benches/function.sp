@@ -1,4 +1,4 @@
-* Whole macro: electrode drift while asleep, enable, ready, then one period of a 1 kHz tone
+* Whole macro: electrode drift while asleep, enable, ready, a 1 kHz tone to 2 ms after enable
 .include $ROOT/build/sequencer/sequencer.spice
 .include $ROOT/spice/chopota.sp
 .include $ROOT/spice/channel.sp
@@ -11,6 +11,7 @@
 * The supply ramps up with every node at zero, so the macro powers up asleep: ngspice finds no
 * operating point of the sleeping macro at slow_1p08V_0C.
 vdd vdd 0 pwl(0 0 1u {vdd})
+* the bench buffers have their own supply, so that i(vdd) is the macro's current alone
 vbench vbench 0 pwl(0 0 1u {vdd})
 * Kit buffers drive the pins from PWL sources whose 0.5 ns edges are cut into five segments
 * and followed by extra breakpoints: a pulse source, slower edges and single-segment edges all
@@ -40,8 +41,8 @@ rready ready 0 1g
 
 xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
 
-.save v(enable) v(inp) v(inn) v(outp) v(outn) v(chop) v(ready)
-.tran 1n 1.4m 0 200n
+.save v(enable) v(inp) v(inn) v(outp) v(outn) v(chop) v(ready) i(vdd)
+.tran 1n 2.03m 0 200n
 
 .control
 * Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
@@ -56,9 +57,10 @@ let vout = v(outp)-v(outn)
 let chop = v(chop)
 let enable = v(enable)
 let ready = v(ready)
+let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata function.txt chop enable vin vout ready
+wrdata function.txt chop enable vin vout ready idd
 .endc
 .end

@@ -110,65 +110,26 @@ def high_over(data, name, t_start, t_stop, level):
     return not (np.any(values[inside] < level) or np.any(bounds < level))
 
 
-def startup(options):
-    data = load(options.file, ("time", "chop", "enable", "ready", "vout"))
-    t = data["time"]
-    level = logic_level(data["enable"], "enable")
-    enabled, ready = counted_ready(data, options.ready_edge)
-    if not options.settle_at > 0:
-        raise ValueError(f"--settle-at must be positive, got {options.settle_at}")
-    settle_end = enabled + options.settle_at
-    if t[-1] < settle_end:
-        raise ValueError(
-            f"record ends at {t[-1]:.6g} s, before enable + {options.settle_at:.6g} s "
-            f"= {settle_end:.6g} s")
-
-    # The settle figure assumes the channel stays ready until the second average.
-    try:
-        dropped = measure.crossing_time(t, data["ready"], level, rising=False, after=ready)
-    except ValueError:
-        dropped = math.inf
-    if dropped <= settle_end:
-        raise ValueError(f"ready falls at {dropped:.6g} s, before {settle_end:.6g} s")
-
-    edges = measure.chop_edges(t, data["chop"], logic_level(data["chop"], "chop"))
-    first = np.flatnonzero(edges >= ready)
-    last = np.flatnonzero(edges <= settle_end)
-    if len(first) < 2 or len(last) < 2 or last[-1] - 1 < first[0]:
-        raise ValueError(
-            f"no whole chop periods both after ready at {ready:.6g} s "
-            f"and before {settle_end:.6g} s")
-    _, early = measure.period_averages(t, data["vout"], edges[first[0]:first[0] + 2])
-    _, late = measure.period_averages(t, data["vout"], edges[last[-1] - 1:last[-1] + 1])
-    return {
-        "ready_us": (ready - enabled) * 1e6,
-        "settle_mv": abs(early[0] - late[0]) * 1e3,
-    }
-
-
-def ready_over_window(data, options):
+def ready_over(data, t_start, t_stop, what):
     """Fail unless ready stays high from t_start to t_stop."""
-    if not high_over(data, "ready", options.t_start, options.t_stop,
-                     logic_level(data["chop"], "chop")):
+    if not high_over(data, "ready", t_start, t_stop, logic_level(data["chop"], "chop")):
         raise ValueError(
-            f"ready is not high over the whole window {options.t_start:.6g} "
-            f"to {options.t_stop:.6g} s")
+            f"ready is not high over the whole {what} {t_start:.6g} to {t_stop:.6g} s")
 
 
-def function(options):
-    data = load(options.file, ("time", "chop", "enable", "vin", "vout", "ready"))
+def settled(data, ready, settle_end, freq):
+    """Change of the chop-period average from ready to settle_end, the tone at freq taken out."""
     t = data["time"]
-    if options.t_start < t[0] or options.t_stop > t[-1]:
-        raise ValueError(
-            f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
-            f"{t[0]:.6g} to {t[-1]:.6g} s")
-    counted_ready(data, options.ready_edge)
-    ready_over_window(data, options)
-    return {"gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop)}
+    if t[-1] < settle_end:
+        raise ValueError(f"record ends at {t[-1]:.6g} s, before {settle_end:.6g} s")
+    edges = measure.chop_edges(t, data["chop"], logic_level(data["chop"], "chop"))
+    edges = edges[(edges >= ready) & (edges <= settle_end)]
+    vout = measure.without_tone(t, data["vout"], edges, freq)
+    return measure.settled_change(t, vout, edges, ready, settle_end)
 
 
-def supply_current(data, options):
-    edges = window_edges(data, options.t_start, options.t_stop)
+def supply_current(data, t_start, t_stop):
+    edges = window_edges(data, t_start, t_stop)
     current = measure.mean_over_periods(data["time"], data["idd"], edges)
     if not current > 0:
         raise ValueError(
@@ -176,19 +137,36 @@ def supply_current(data, options):
     return current
 
 
-def power(options):
+def function(options):
+    if not options.settle_at > 0:
+        raise ValueError(f"--settle-at must be positive, got {options.settle_at}")
     if not options.vdd > 0:
         raise ValueError(f"vdd must be positive, got {options.vdd}")
-    data = load(options.file, ("time", "chop", "enable", "ready", "idd"))
-    counted_ready(data, options.ready_edge)
-    ready_over_window(data, options)
-    current = supply_current(data, options)
-    return {"power_uw": options.vdd * current * 1e6, "idd_ua": current * 1e6}
+    data = load(options.file, ("time", "chop", "enable", "vin", "vout", "ready", "idd"))
+    t = data["time"]
+    if options.t_start < t[0] or options.t_stop > t[-1]:
+        raise ValueError(
+            f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
+            f"{t[0]:.6g} to {t[-1]:.6g} s")
+    enabled, ready = counted_ready(data, options.ready_edge)
+    settle_end = enabled + options.settle_at
+    ready_over(data, options.t_start, options.t_stop, "window")
+    ready_over(data, options.power_from, options.power_to, "power window")
+    ready_over(data, ready + 1e-9, settle_end, "settling time")
+
+    current = supply_current(data, options.power_from, options.power_to)
+    return {
+        "gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop),
+        "ready_us": (ready - enabled) * 1e6,
+        "settle_mv": settled(data, ready, settle_end, options.freq) * 1e3,
+        "power_uw": options.vdd * current * 1e6,
+        "idd_ua": current * 1e6,
+    }
 
 
 def powerdown(options):
     data = load(options.file, ("time", "chop", "ready", "idd"))
-    current = supply_current(data, options)
+    current = supply_current(data, options.t_start, options.t_stop)
     level = logic_level(data["chop"], "chop")
     t, ready = data["time"], data["ready"]
     if np.any(ready[(t >= options.t_start) & (t <= options.t_stop)] >= level):
@@ -249,14 +227,12 @@ def parser():
     bench("gain", gain, tone=True)
     bench("passband", passband)
     bench("ripple", ripple)
-    command = bench("startup", startup, window=False)
+    command = bench("function", function, tone=True)
+    command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
     command.add_argument("--settle-at", dest="settle_at", type=number, required=True)
-    command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
-    bench("function", function, tone=True).add_argument(
-        "--ready-edge", dest="ready_edge", type=int, required=True)
-    command = bench("power", power)
     command.add_argument("--vdd", type=number, required=True)
-    command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
+    command.add_argument("--power-from", dest="power_from", type=number, required=True)
+    command.add_argument("--power-to", dest="power_to", type=number, required=True)
     bench("powerdown", powerdown)
     bench("cmrr", cmrr, tone=True).add_argument(
         "--dm-freq", dest="dm_freq", type=number, required=True)

@@ -179,59 +179,93 @@ def test_ripple_follows_chop_polarity(tmp_path, monkeypatch, capsys):
     assert run(tmp_path, monkeypatch, capsys, *arguments)["ripple_mvpp"] == pytest.approx(175.0)
 
 
-# START-UP AND READY
+# MAIN FUNCTION
 
 ENABLE_AT = 103.3e-6
 READY_EDGE = 18
 # the 18th rising chop edge after enable is at 445 us; ready follows it by 20 ns
 READY_AT = PHASE + PERIOD * (math.ceil((ENABLE_AT - PHASE) / PERIOD) + READY_EDGE - 1) + 20e-9
 FINAL, STEP, TAU = 0.010, -0.040, 30e-6
+TONE = 5e-3
+BASE, CHARGE = 20e-6, 100e-12  # 25 uA on average
 
 
-def startup_file(path, t_stop=2.15e-3, invert=False, swap=False, ready_at=READY_AT, drop_at=1.0,
-                 enable_at=ENABLE_AT, early=None):
+def function_file(path, t_stop=2.6e-3, invert=False, swap=False, ready_at=READY_AT,
+                  drop_at=1.0, enable_at=ENABLE_AT, early=None, sign=1.0, tone=TONE):
+    """Enable, ready on its counted edge, a settling step, a 1 kHz tone amplified by 100,
+    the chop ripple, and a supply current of BASE with a pulse of CHARGE after each edge."""
+    pulse = np.concatenate([[e, e + 1e-6, e + 2e-6] for e in PHASE + PERIOD * np.arange(130)])
     marks = [m for m in (enable_at, ready_at, early) if m is not None]
-    t, chop, ripple = recording(t_stop, invert=invert, ripple=0.05, extra=(np.array(marks),))
+    t, chop, ripple = recording(t_stop, invert=invert, ripple=0.05,
+                                extra=(np.array(marks), pulse))
     enable = logic_step(t, enable_at)
     ready = logic_step(t, ready_at) - logic_step(t, drop_at)
     if early is not None:
         ready = ready + logic_step(t, early) - logic_step(t, early + 1e-6)
-    vout = FINAL + STEP * np.exp(-np.clip(t - READY_AT, 0, None) / TAU) + ripple
+    vin = 1e-3 + tone / 100 * np.sin(2 * np.pi * 1e3 * t + 0.3)
+    vout = FINAL + STEP * np.exp(-np.clip(t - READY_AT, 0, None) / TAU) + 100 * (vin - 1e-3)
+    idd = sign * (BASE + np.interp(t, pulse, np.tile([0.0, CHARGE / 1e-6, 0.0], 130),
+                                   left=0, right=0))
     if swap:
         enable, ready = ready, enable
-    return write_table(path, t, chop=chop, enable=enable, ready=ready, vout=vout)
+    return write_table(path, t, chop=chop, enable=enable, vin=vin, vout=vout + ripple,
+                       ready=ready, idd=idd)
 
 
 def exponential_average(start):
-    """Average of vout over the chop period from start, ripple excluded."""
+    """Average of the settling step over the chop period from start."""
     decay = math.exp(-(start - READY_AT) / TAU) - math.exp(-(start + PERIOD - READY_AT) / TAU)
     return FINAL + STEP * TAU / PERIOD * decay
 
 
-STARTUP = ("startup", "--file", "startup.txt", "--settle-at", 2.0e-3, "--ready-edge", READY_EDGE)
+FUNCTION = ("function", "--file", "function.txt", "--freq", 1000, "--from", 0.7e-3,
+            "--to", 2.1e-3, "--ready-edge", READY_EDGE, "--settle-at", 2.0e-3, "--vdd", 1.2,
+            "--power-from", 0.46e-3, "--power-to", 0.58e-3)
 
 
-def test_startup(tmp_path, monkeypatch, capsys):
-    startup_file(tmp_path / "startup.txt")
-    figures = run(tmp_path, monkeypatch, capsys, *STARTUP)
+def with_option(name, value, arguments=FUNCTION):
+    arguments = list(arguments)
+    arguments[arguments.index(name) + 1] = value
+    return arguments
+
+
+def test_function(tmp_path, monkeypatch, capsys):
+    function_file(tmp_path / "function.txt")
+    figures = run(tmp_path, monkeypatch, capsys, *FUNCTION)
     assert READY_AT == pytest.approx(445.02e-6)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["ready_us"] == pytest.approx(341.72, abs=1e-3)
+    assert figures["idd_ua"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["power_uw"] == pytest.approx(30.0, rel=1e-6)
 
-    # first period from the edge at 465 us, last one ending at 2085 us
+    # first period from the edge at 465 us, last one ending at 2085 us, the tone taken out
     first = PHASE + PERIOD * math.ceil((READY_AT - PHASE) / PERIOD)
     assert first == pytest.approx(465e-6)
     expected = abs(exponential_average(first) - exponential_average(2065e-6)) * 1e3
     assert expected > 10
-    assert figures["settle_mv"] == pytest.approx(expected, rel=1e-4)
+    assert figures["settle_mv"] == pytest.approx(expected, abs=0.02)
 
 
-def test_startup_follows_chop_polarity(tmp_path, monkeypatch, capsys):
+def test_function_settling_without_the_tone(tmp_path, monkeypatch, capsys):
+    # the tone alone moves the two period averages by about 4 mV, and is taken out
+    function_file(tmp_path / "function.txt")
+    with_tone = run(tmp_path, monkeypatch, capsys, *FUNCTION)["settle_mv"]
+    function_file(tmp_path / "function.txt", tone=TONE / 10)
+    quiet = run(tmp_path, monkeypatch, capsys, *FUNCTION)["settle_mv"]
+    assert with_tone == pytest.approx(quiet, abs=0.02)
+    raw = exponential_average(465e-6) - exponential_average(2065e-6)
+    tone_share = TONE * (np.sin(2 * np.pi * 2.075 + 0.3) - np.sin(2 * np.pi * 0.475 + 0.3))
+    assert abs(abs(raw + tone_share) - abs(raw)) > 3e-3
+
+
+def test_function_follows_chop_polarity(tmp_path, monkeypatch, capsys):
     # inverted chop rises half a period later, so ready must come on the 17th edge at 435 us
     ready_at = READY_AT - PERIOD / 2
-    startup_file(tmp_path / "startup.txt", invert=True, ready_at=ready_at)
-    figures = run(tmp_path, monkeypatch, capsys, *STARTUP[:-1], READY_EDGE - 1)
+    function_file(tmp_path / "function.txt", invert=True, ready_at=ready_at)
+    figures = run(tmp_path, monkeypatch, capsys,
+                  *with_option("--ready-edge", READY_EDGE - 1))
     expected = abs(exponential_average(455e-6) - exponential_average(2075e-6)) * 1e3
-    assert figures["settle_mv"] == pytest.approx(expected, rel=1e-4)
+    assert figures["settle_mv"] == pytest.approx(expected, abs=0.02)
     upright = abs(exponential_average(465e-6) - exponential_average(2065e-6)) * 1e3
     assert abs(expected - upright) > 1
 
@@ -239,12 +273,33 @@ def test_startup_follows_chop_polarity(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("options, message", [
     ({"swap": True}, "already high when enable rises"),
     ({"ready_at": 3e-3}, "ready never rises"),
-    ({"t_stop": 2.05e-3}, "record ends"),
-    ({"drop_at": 1.5e-3}, "ready falls"),
+    ({"t_stop": 2.09e-3}, "not inside the record"),
+    ({"drop_at": 2.2e-3, "t_stop": 2.102e-3}, "record ends"),
+    ({"drop_at": 1.5e-3}, "ready is not high over the whole window"),
+    ({"drop_at": 2.102e-3}, "ready is not high over the whole settling time"),
+    ({"sign": -1.0}, "positive into the circuit"),
 ])
-def test_startup_fails(tmp_path, monkeypatch, capsys, options, message):
-    startup_file(tmp_path / "startup.txt", **options)
-    assert message in fails(tmp_path, monkeypatch, capsys, *STARTUP)
+def test_function_fails(tmp_path, monkeypatch, capsys, options, message):
+    function_file(tmp_path / "function.txt", **options)
+    assert message in fails(tmp_path, monkeypatch, capsys, *FUNCTION)
+
+
+def test_function_windows_after_ready(tmp_path, monkeypatch, capsys):
+    # ready on its edge at 445 us, but a window opens before it
+    function_file(tmp_path / "function.txt")
+    err = fails(tmp_path, monkeypatch, capsys, *with_option("--from", 0.4e-3))
+    assert "ready is not high over the whole window" in err
+    err = fails(tmp_path, monkeypatch, capsys, *with_option("--power-from", 0.3e-3))
+    assert "ready is not high over the whole power window" in err
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("--settle-at", 0, "--settle-at must be positive"),
+    ("--vdd", -1.2, "vdd must be positive"),
+])
+def test_function_refuses_bad_options(tmp_path, monkeypatch, capsys, name, value, message):
+    function_file(tmp_path / "function.txt")
+    assert message in fails(tmp_path, monkeypatch, capsys, *with_option(name, value))
 
 
 @pytest.mark.parametrize("ready_at, after", [
@@ -256,156 +311,83 @@ def test_startup_fails(tmp_path, monkeypatch, capsys, options, message):
     (READY_AT - 40e-9, 17),           # just before the counted edge
 ])
 def test_ready_off_the_counted_edge_fails(tmp_path, monkeypatch, capsys, ready_at, after):
-    startup_file(tmp_path / "startup.txt", ready_at=ready_at)
-    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    function_file(tmp_path / "function.txt", ready_at=ready_at)
+    err = fails(tmp_path, monkeypatch, capsys, *FUNCTION)
     assert f"after rising chop edge {after} from enable, not on edge 18" in err
 
 
 def test_ready_counts_from_enable(tmp_path, monkeypatch, capsys):
     # enable one period later leaves ready on the 17th edge
-    startup_file(tmp_path / "startup.txt", enable_at=ENABLE_AT + PERIOD)
-    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    function_file(tmp_path / "function.txt", enable_at=ENABLE_AT + PERIOD)
+    err = fails(tmp_path, monkeypatch, capsys, *FUNCTION)
     assert "after rising chop edge 17 from enable" in err
 
 
 def test_ready_glitch_fails(tmp_path, monkeypatch, capsys):
     # a 1 us pulse on ready at 200 us is the first rise after enable
-    startup_file(tmp_path / "startup.txt", early=200e-6)
-    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    function_file(tmp_path / "function.txt", early=200e-6)
+    err = fails(tmp_path, monkeypatch, capsys, *FUNCTION)
     assert "after rising chop edge 5 from enable" in err
 
 
 def test_ready_high_before_enable_fails(tmp_path, monkeypatch, capsys):
-    startup_file(tmp_path / "startup.txt", ready_at=50e-6)
-    err = fails(tmp_path, monkeypatch, capsys, *STARTUP)
+    function_file(tmp_path / "function.txt", ready_at=50e-6)
+    err = fails(tmp_path, monkeypatch, capsys, *FUNCTION)
     assert "already high when enable rises" in err
 
 
 @pytest.mark.parametrize("edge", ["0", "-3", "1.5", "x"])
 def test_ready_edge_must_be_a_count(tmp_path, monkeypatch, capsys, edge):
-    startup_file(tmp_path / "startup.txt")
+    function_file(tmp_path / "function.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     if edge in ("0", "-3"):
-        err = fails(tmp_path, monkeypatch, capsys, *STARTUP[:-1], edge)
+        err = fails(tmp_path, monkeypatch, capsys, *with_option("--ready-edge", edge))
         assert "at least 1" in err
     else:
         with pytest.raises(SystemExit):
-            post.main([str(a) for a in STARTUP[:-1]] + [edge])
+            post.main([str(a) for a in with_option("--ready-edge", edge)])
         assert capsys.readouterr().out == ""
 
 
-def test_startup_without_enable_column_fails(tmp_path):
-    t, chop, ripple = recording(2.15e-3)
-    write_table(tmp_path / "startup.txt", t, chop=chop, ready=logic_step(t, READY_AT), vout=ripple)
-    result = script(tmp_path, *STARTUP)
-    assert result.returncode != 0 and "no column enable" in result.stderr
+@pytest.mark.parametrize("missing", ["enable", "idd"])
+def test_function_without_a_column_fails(tmp_path, missing):
+    path = function_file(tmp_path / "function.txt")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    keep = [index for index, name in enumerate(lines[0]) if name != missing]
+    path.write_text("".join(" ".join(line[i] for i in keep) + "\n" for line in lines))
+    result = script(tmp_path, *FUNCTION)
+    assert result.returncode != 0 and f"no column {missing}" in result.stderr
     assert result.stdout == ""
 
 
-# MAIN FUNCTION
+# SUPPLY CURRENT IN POWER-DOWN
 
-FUNCTION = ("function", "--file", "function.txt", "--freq", 1000, "--from", 0.5e-3,
-            "--to", 2.5e-3, "--ready-edge", READY_EDGE)
-
-
-def function_file(path, ready=lambda t: logic_step(t, READY_AT)):
-    """A 1 kHz tone amplified by 100, with enable and ready on the grid's own points."""
-    marks = np.array([ENABLE_AT, READY_AT, 1.0e-3, 1.001e-3, 2.0e-3])
-    t, chop, ripple = recording(3e-3, extra=(marks,))
-    vin = 1e-3 + 50e-6 * np.sin(2 * np.pi * 1e3 * t + 0.3)
-    vout = 0.02 + 100.0 * vin + 2.0 * t + ripple
-    return write_table(path, t, chop=chop, enable=logic_step(t, ENABLE_AT), vin=vin, vout=vout,
-                       ready=ready(t))
-
-
-def test_function(tmp_path, monkeypatch, capsys):
-    function_file(tmp_path / "function.txt")
-    figures = run(tmp_path, monkeypatch, capsys, *FUNCTION)
-    assert figures == {"gain_db": pytest.approx(40.0, abs=0.01)}
-
-
-@pytest.mark.parametrize("ready, message", [
-    (lambda t: logic_step(t, 0.6e-3), "not on edge 18"),
-    (lambda t: logic_step(t, READY_AT) - logic_step(t, 2.0e-3), "ready is not high"),
-    (lambda t: logic_step(t, READY_AT) - logic_step(t, 1.0e-3) + logic_step(t, 1.001e-3),
-     "ready is not high"),
-])
-def test_function_needs_counted_ready_over_the_window(tmp_path, monkeypatch, capsys, ready,
-                                                      message):
-    function_file(tmp_path / "function.txt", ready=ready)
-    assert message in fails(tmp_path, monkeypatch, capsys, *FUNCTION)
-
-
-def test_function_window_after_ready(tmp_path, monkeypatch, capsys):
-    # ready on its edge at 445 us, but the window opens before it
-    function_file(tmp_path / "function.txt")
-    arguments = list(FUNCTION)
-    arguments[arguments.index("--from") + 1] = 0.4e-3
-    assert "ready is not high" in fails(tmp_path, monkeypatch, capsys, *arguments)
-
-
-# SUPPLY CURRENT
-
-def current_file(path, base, charge, sign=1.0, ready_at=READY_AT, enable_at=ENABLE_AT,
-                 asleep=False):
+def current_file(path, base, charge, sign=1.0, ready_at=1.0):
     """base plus a 2 us triangle pulse of the given charge after every chop edge."""
     pulse = np.concatenate([[e, e + 1e-6, e + 2e-6] for e in PHASE + PERIOD * np.arange(30)])
-    t, chop, _ = recording(0.6e-3, extra=(pulse, np.array([enable_at, ready_at])))
+    t, chop, _ = recording(0.6e-3, extra=(pulse, np.array([ready_at])))
     levels = np.tile([0.0, charge / 1e-6, 0.0], 30)
     idd = sign * (base + np.interp(t, pulse, levels, left=0, right=0))
-    if asleep:
-        return write_table(path, t, chop=chop, ready=logic_step(t, ready_at), idd=idd)
-    return write_table(path, t, chop=chop, enable=logic_step(t, enable_at),
-                       ready=logic_step(t, ready_at), idd=idd)
+    return write_table(path, t, chop=chop, ready=logic_step(t, ready_at), idd=idd)
 
 
-POWER = ("power", "--file", "power.txt", "--vdd", 1.2, "--from", 0.46e-3, "--to", 0.58e-3,
-         "--ready-edge", READY_EDGE)
 POWERDOWN = ("powerdown", "--file", "pd.txt", "--from", 0.1e-3, "--to", 0.5e-3)
 
 
-def test_power(tmp_path, monkeypatch, capsys):
-    current_file(tmp_path / "power.txt", 20e-6, 100e-12)
-    figures = run(tmp_path, monkeypatch, capsys, *POWER)
-    assert figures["idd_ua"] == pytest.approx(25.0, rel=1e-6)
-    assert figures["power_uw"] == pytest.approx(30.0, rel=1e-6)
-
-
-@pytest.mark.parametrize("options, message", [
-    ({"ready_at": READY_AT + PERIOD}, "not on edge 18"),
-    ({"ready_at": READY_AT - 2 * PERIOD}, "not on edge 18"),
-    ({"enable_at": 0.2e-3}, "not on edge 18"),
-    ({"ready_at": 1.0}, "ready never rises"),
-])
-def test_power_needs_counted_ready(tmp_path, monkeypatch, capsys, options, message):
-    current_file(tmp_path / "power.txt", 20e-6, 100e-12, **options)
-    assert message in fails(tmp_path, monkeypatch, capsys, *POWER)
-
-
-def test_power_window_before_ready_fails(tmp_path, monkeypatch, capsys):
-    current_file(tmp_path / "power.txt", 20e-6, 100e-12)
-    arguments = list(POWER)
-    arguments[arguments.index("--from") + 1] = 0.3e-3
-    assert "ready is not high" in fails(tmp_path, monkeypatch, capsys, *arguments)
-
-
 def test_powerdown(tmp_path, monkeypatch, capsys):
-    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, ready_at=1.0, asleep=True)
+    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12)
     figures = run(tmp_path, monkeypatch, capsys, *POWERDOWN)
     assert figures == {"idd_na": pytest.approx(60.0, rel=1e-6)}
 
 
 @pytest.mark.parametrize("ready_at", [0.3e-3, 0.0])
 def test_powerdown_needs_ready_low(tmp_path, monkeypatch, capsys, ready_at):
-    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, ready_at=ready_at, asleep=True)
+    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, ready_at=ready_at)
     assert "ready goes high" in fails(tmp_path, monkeypatch, capsys, *POWERDOWN)
 
 
-def test_current_sign(tmp_path, monkeypatch, capsys):
-    current_file(tmp_path / "power.txt", 20e-6, 100e-12, sign=-1.0)
-    err = fails(tmp_path, monkeypatch, capsys, *POWER)
-    assert "positive into the circuit" in err
-    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, sign=-1.0, ready_at=1.0, asleep=True)
+def test_powerdown_current_sign(tmp_path, monkeypatch, capsys):
+    current_file(tmp_path / "pd.txt", 50e-9, 0.2e-12, sign=-1.0)
     assert "positive into the circuit" in fails(tmp_path, monkeypatch, capsys, *POWERDOWN)
 
 

@@ -1,62 +1,0 @@
-* Whole macro recording: supply current averaged over ten chop periods after ready
-.include $ROOT/build/sequencer/sequencer.spice
-.include $ROOT/spice/chopota.sp
-.include $ROOT/spice/channel.sp
-.include $ROOT/spice/sibchopamp.sp
-
-* the kit flip-flops miss chop edges at reltol = 1e-3, so the run starts at 1e-4
-.options reltol=1e-4 trtol=7
-
-* SUPPLY AND CONTROLS
-* The supply ramps up with every node at zero, so the macro powers up asleep: ngspice finds no
-* operating point of the sleeping macro at slow_1p08V_0C.
-vdd vdd 0 pwl(0 0 1u {vdd})
-* the bench buffers have their own supply, so that i(vdd) is the macro's current alone
-vbench vbench 0 pwl(0 0 1u {vdd})
-* Kit buffers drive the pins from PWL sources whose 0.5 ns edges are cut into five segments
-* and followed by extra breakpoints: a pulse source, slower edges and single-segment edges all
-* stopped ngspice with "timestep too small" at some corner.
-venable enabler 0 pwl(0 0 25u 0 25.0001u {0.2*vdd} 25.0002u {0.4*vdd} 25.0003u {0.6*vdd}
-+ 25.0004u {0.8*vdd} 25.0005u {vdd} 25.0015u {vdd} 25.0025u {vdd} 25.0045u {vdd} 25.0085u {vdd}
-+ 25.0165u {vdd} 25.0325u {vdd})
-xdrv_enable enable enabler vbench 0 sg13g2_buf_2
-.include $ROOT/benches/chop.sp
-xdrv_chop chop chopr vbench 0 sg13g2_buf_2
-
-* ELECTRODES
-vsp sp 0 sin(0 25u 1k 0)
-vsn sn 0 sin(0 -25u 1k 0)
-rep sp ep 10k
-cep ep inp 8.2n
-ren sn en 10k
-cen en inn 8.2n
-rdp inp 0 1e15
-rdn inn 0 1e15
-
-* LOAD
-cl outp outn 2p
-rready ready 0 1g
-
-xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
-
-.save i(vdd) v(chop) v(enable) v(ready)
-.tran 1n 0.6m 0 200n
-
-.control
-* Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
-* then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
-stop when time > 380u
-run
-option reltol=1e-3
-delete all
-resume
-let idd = -i(vdd)
-let chop = v(chop)
-let enable = v(enable)
-let ready = v(ready)
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-wrdata power.txt chop enable ready idd
-.endc
-.end

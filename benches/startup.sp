@@ -1,60 +1,0 @@
-* Whole macro from enable to 2 ms after it, electrode at -50 mV
-.include $ROOT/build/sequencer/sequencer.spice
-.include $ROOT/spice/chopota.sp
-.include $ROOT/spice/channel.sp
-.include $ROOT/spice/sibchopamp.sp
-
-* the kit flip-flops miss chop edges at reltol = 1e-3, so the run starts at 1e-4
-.options reltol=1e-4 trtol=7
-
-* SUPPLY AND CONTROLS
-* The supply ramps up with every node at zero, so the macro powers up asleep: ngspice finds no
-* operating point of the sleeping macro at slow_1p08V_0C.
-vdd vdd 0 pwl(0 0 1u {vdd})
-vbench vbench 0 pwl(0 0 1u {vdd})
-* Kit buffers drive the pins from PWL sources whose 0.5 ns edges are cut into five segments
-* and followed by extra breakpoints: a pulse source, slower edges and single-segment edges all
-* stopped ngspice with "timestep too small" at some corner.
-venable enabler 0 pwl(0 0 25u 0 25.0001u {0.2*vdd} 25.0002u {0.4*vdd} 25.0003u {0.6*vdd}
-+ 25.0004u {0.8*vdd} 25.0005u {vdd} 25.0015u {vdd} 25.0025u {vdd} 25.0045u {vdd} 25.0085u {vdd}
-+ 25.0165u {vdd} 25.0325u {vdd})
-xdrv_enable enable enabler vbench 0 sg13g2_buf_2
-.include $ROOT/benches/chop.sp
-xdrv_chop chop chopr vbench 0 sg13g2_buf_2
-
-* ELECTRODES
-vsp sp 0 -50m
-rep sp ep 10k
-cep ep inp 8.2n
-ren 0 en 10k
-cen en inn 8.2n
-rdp inp 0 1e15
-rdn inn 0 1e15
-
-* LOAD
-cl outp outn 2p
-rready ready 0 1g
-
-xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
-
-.save v(enable) v(outp) v(outn) v(chop) v(ready)
-.tran 1n 2.03m 0 200n
-
-.control
-* Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
-* then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
-stop when time > 400u
-run
-option reltol=1e-3
-delete all
-resume
-let vout = v(outp)-v(outn)
-let chop = v(chop)
-let ready = v(ready)
-let enable = v(enable)
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-wrdata startup.txt chop enable ready vout
-.endc
-.end
