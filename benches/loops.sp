@@ -1,4 +1,4 @@
-* Loop gain of the main loop and of both CMFB loops, each chopper phase held in turn
+* Loop gain of the main loop, both CMFB loops and both bias loops, each chopper phase held in turn
 .include $ROOT/spice/chopota.sp
 
 * The summing nodes sit behind about 10 GOhm and carry a few pA, close to the solver's current
@@ -9,11 +9,12 @@
 .options reltol=1e-3 vntol=1e-2 abstol=1e-12 itl1=2000 gminfactor=2
 
 * SUPPLY AND CONTROLS
-* kit buffers hold the pins: reset open, bias on, chop static in one phase
+* kit buffers hold the pins: bias on, reset open except for the vcm buffer's reset load,
+* chop static in one phase
 vdd vdd 0 {vdd}
 vbenr benr 0 {vdd}
 xdrv_ben ben benr vdd 0 sg13g2_buf_2
-vrstr rstr 0 0
+vrstr rstr 0 {vdd*reset}
 xdrv_rst rst rstr vdd 0 sg13g2_buf_2
 vchop chopr 0 {vdd*hold}
 xdrv_chop chop chopr vdd 0 sg13g2_buf_2
@@ -67,19 +68,32 @@ vmp outp amp_p dc 0 ac {main}
 vmn outn amp_n dc 0 ac {-main}
 vco vcmol vcmo dc 0 ac {outcm}
 vcf vcmfcl vcmfc dc 0 ac {fccm}
-.param main=0 outcm=0 fccm=0 hold=1
+.param main=0 outcm=0 fccm=0 hold=1 reset=0
+
+* TAIL PROBE
+* A copy of the input pair's tail, so that its saturation voltage is read without a device
+* inside the core, which extraction renumbers. Its sources are set to the tail's gate, drain
+* and source voltages once the operating point is found, and a second operating point then
+* solves it; the copy stays apart from the channel. Controlled sources that followed the
+* tail's nets made phase 1 find no operating point at typ_1p20V_27C.
+vtail_s tail_s 0 {vdd}
+vtail_g tail_g 0 0
+vtail_d tail_d 0 0
+xtail_probe tail_d tail_g tail_s tail_s sg13_lv_pmos w=22u l=2u ng=5
 
 .control
+* Each phase's operating point is judged first, and a phase that is not accepted gets no
+* analysis. Every result is echoed as a "loops:" record, which benches/post.py loops judges.
 * results live in the constant plot, which destroy all keeps
-let pm_main = 1e9
-let pm_out = 1e9
-let pm_fc = 1e9
-let measured = 0
 let settled = 0
 let sumdc = 0
 let tailm = 0
-let sumdc_worst = 0
-let tailm_worst = 1
+let tail_source = 0
+let tail_gate = 0
+let tail_drain = 0
+let tail_vds = 0
+let probe_vds = 0
+let reset_offset = 0
 let fu = 0
 let phu = 0
 let margin = 0
@@ -92,9 +106,6 @@ while phase < 2
   * OPERATING POINT
   * A run that ends in ngspice's transient fallback leaves the summing nodes hundreds of mV
   * below the outputs; the next tolerance is tried then, and the phase is dropped if none holds.
-  alterparam main=0
-  alterparam outcm=0
-  alterparam fccm=0
   let settled = 0
   foreach tolerance 1e-2 3e-3
     if settled = 0
@@ -103,101 +114,157 @@ while phase < 2
       * out-of-range marks, kept if the operating point fails and its vectors do not exist
       let sumdc = 1
       let tailm = -1
+      let probe_vds = 0
       op
       let sumdc = (v(sump) + v(sumn))/2 - (v(outp) + v(outn))/2
-      let tailm = @n.xota.xtail.nsg13_lv_pmos[vds] - @n.xota.xtail.nsg13_lv_pmos[vdss]
-      if (sumdc > -0.15) and (sumdc < 0.15) and (tailm > 0)
+      let tail_source = v(vdd)
+      let tail_gate = v(vbp)
+      let tail_drain = v(xota.tail)
+      destroy all
+      if (sumdc > -0.15) and (sumdc < 0.15)
+        alter vtail_s dc = $&tail_source
+        alter vtail_g dc = $&tail_gate
+        alter vtail_d dc = $&tail_drain
+        op
+        let probe_vds = @n.xtail_probe.nsg13_lv_pmos[vds]
+        let tailm = probe_vds - @n.xtail_probe.nsg13_lv_pmos[vdss]
+        destroy all
+      end
+      let tail_vds = tail_source - tail_drain
+      if (sumdc > -0.15) and (sumdc < 0.15) and (tailm > 0) and (abs(probe_vds - tail_vds) < 1e-4)
         let settled = 1
-        echo "phase $&phase: summing nodes $&sumdc V above the outputs, tail margin $&tailm V, vntol $tolerance"
-        if abs(sumdc) > abs(sumdc_worst)
-          let sumdc_worst = sumdc
-        end
-        if tailm < tailm_worst
-          let tailm_worst = tailm
-        end
+        echo "loops: phase $&phase settled sum_dc_v $&sumdc tail_margin_v $&tailm tail_vds_v $&tail_vds vntol $tolerance"
       else
-        echo "phase $&phase: no operating point at vntol $tolerance"
+        echo "loops: phase $&phase rejected sum_dc_v $&sumdc tail_margin_v $&tailm vntol $tolerance"
+      end
+    end
+  end
+
+  if settled = 1
+    * MAIN LOOP
+    alterparam main=0.5
+    reset
+    ac dec 20 1 1g
+    let loop = -(v(amp_p)-v(amp_n))/(v(outp)-v(outn))
+    let mag = db(loop)
+    let ph = 180/pi*cph(loop)
+    let fu = -1
+    meas ac fu when mag=0 fall=1
+    meas ac phu find ph at=fu
+    let margin = 180 + phu - 360*floor((360 + phu)/360)
+    echo "loops: phase $&phase loop main fu_hz $&fu margin_deg $&margin"
+    destroy all
+    alterparam main=0
+
+    * OUTPUT CMFB
+    alterparam outcm=1
+    reset
+    ac dec 20 1 1g
+    let loop = -v(vcmo)/v(vcmol)
+    let mag = db(loop)
+    let ph = 180/pi*cph(loop)
+    let fu = -1
+    meas ac fu when mag=0 fall=1
+    meas ac phu find ph at=fu
+    let margin = 180 + phu - 360*floor((360 + phu)/360)
+    echo "loops: phase $&phase loop out_cmfb fu_hz $&fu margin_deg $&margin"
+    destroy all
+    alterparam outcm=0
+
+    * FOLDED-CASCODE CMFB
+    alterparam fccm=1
+    reset
+    ac dec 20 1 1g
+    let loop = -v(vcmfc)/v(vcmfcl)
+    let mag = db(loop)
+    let ph = 180/pi*cph(loop)
+    let fu = -1
+    meas ac fu when mag=0 fall=1
+    meas ac phu find ph at=fu
+    let margin = 180 + phu - 360*floor((360 + phu)/360)
+    echo "loops: phase $&phase loop fc_cmfb fu_hz $&fu margin_deg $&margin"
+    destroy all
+    alterparam fccm=0
+
+    * The chopper does not reach the bias loops: at typ_1p20V_27C both phases gave the same
+    * margins to 0.001 degree, so they are measured in phase 0 alone.
+    if phase = 0
+      * VCM BUFFER, RECORDING LOAD
+      alterparam bias vcmb_probe=1
+      reset
+      ac dec 20 1 1g
+      let loop = -v(vcmb)/v(xbias.vcmb_sense)
+      let mag = db(loop)
+      let ph = 180/pi*cph(loop)
+      let fu = -1
+      meas ac fu when mag=0 fall=1
+      meas ac phu find ph at=fu
+      let margin = 180 + phu - 360*floor((360 + phu)/360)
+      echo "loops: phase $&phase loop vcmb_record fu_hz $&fu margin_deg $&margin"
+      destroy all
+
+      * VCM BUFFER, RESET LOAD
+      * Reset closes the four switches onto vcmb, which then carries both summing nodes with
+      * Cin and both plates of each Cf. Its operating point is judged first: a transient
+      * fallback leaves the switched nodes away from vcmb.
+      alterparam reset=1
+      reset
+      let reset_offset = 1
+      op
+      let reset_offset = abs(v(sump) - v(vcmb))
+      foreach node sumn outp outn
+        if abs(v($node) - v(vcmb)) > reset_offset
+          let reset_offset = abs(v($node) - v(vcmb))
+        end
       end
       destroy all
-    end
-  end
+      if reset_offset < 0.02
+        echo "loops: phase $&phase reset settled offset_v $&reset_offset"
+        ac dec 20 1 1g
+        let loop = -v(vcmb)/v(xbias.vcmb_sense)
+        let mag = db(loop)
+        let ph = 180/pi*cph(loop)
+        let fu = -1
+        meas ac fu when mag=0 fall=1
+        meas ac phu find ph at=fu
+        let margin = 180 + phu - 360*floor((360 + phu)/360)
+        echo "loops: phase $&phase loop vcmb_reset fu_hz $&fu margin_deg $&margin"
+        destroy all
+      else
+        echo "loops: phase $&phase reset rejected offset_v $&reset_offset"
+      end
+      alterparam reset=0
+      alterparam bias vcmb_probe=0
 
-  * MAIN LOOP
-  alterparam main=0.5
-  alterparam outcm=0
-  alterparam fccm=0
-  reset
-  ac dec 20 1 1g
-  let loop = -(v(amp_p)-v(amp_n))/(v(outp)-v(outn))
-  let mag = db(loop)
-  let ph = 180/pi*cph(loop)
-  let fu = -1
-  meas ac fu when mag=0 fall=1
-  meas ac phu find ph at=fu
-  let margin = 180 + phu - 360*floor((360 + phu)/360)
-  echo "main phase $&phase: fu = $&fu Hz, margin = $&margin deg"
-  if fu > 0
-    let measured = measured + 1
-    if margin < pm_main
-      let pm_main = margin
+      * PSEUDO-RESISTOR GATE SERVO
+      * Neither side of the break is low in impedance (the replica's source against the gate of
+      * the servo's input), so the loop gain comes from a voltage and a current injection
+      * (Middlebrook's double injection): T = (Tv Ti - 1)/(Tv + Ti + 2).
+      alterparam bias vpr_probe_v=1
+      reset
+      ac dec 20 1 1g
+      let tv = -v(xbias.pr_src)/v(xbias.pr_sense)
+      set voltage_run = $curplot
+      alterparam bias vpr_probe_v=0
+      alterparam bias vpr_probe_i=1
+      reset
+      ac dec 20 1 1g
+      let returned = i(v.xbias.vbreak_vpr)
+      let ti = -(1 + returned)/returned
+      let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+      let mag = db(loop)
+      let ph = 180/pi*cph(loop)
+      let fu = -1
+      meas ac fu when mag=0 fall=1
+      meas ac phu find ph at=fu
+      let margin = 180 + phu - 360*floor((360 + phu)/360)
+      echo "loops: phase $&phase loop vpr fu_hz $&fu margin_deg $&margin"
+      destroy all
+      alterparam bias vpr_probe_i=0
     end
   end
-  destroy all
-
-  * OUTPUT CMFB
-  alterparam main=0
-  alterparam outcm=1
-  reset
-  ac dec 20 1 1g
-  let loop = -v(vcmo)/v(vcmol)
-  let mag = db(loop)
-  let ph = 180/pi*cph(loop)
-  let fu = -1
-  meas ac fu when mag=0 fall=1
-  meas ac phu find ph at=fu
-  let margin = 180 + phu - 360*floor((360 + phu)/360)
-  echo "output cmfb phase $&phase: fu = $&fu Hz, margin = $&margin deg"
-  if fu > 0
-    let measured = measured + 1
-    if margin < pm_out
-      let pm_out = margin
-    end
-  end
-  destroy all
-
-  * FOLDED-CASCODE CMFB
-  alterparam outcm=0
-  alterparam fccm=1
-  reset
-  ac dec 20 1 1g
-  let loop = -v(vcmfc)/v(vcmfcl)
-  let mag = db(loop)
-  let ph = 180/pi*cph(loop)
-  let fu = -1
-  meas ac fu when mag=0 fall=1
-  meas ac phu find ph at=fu
-  let margin = 180 + phu - 360*floor((360 + phu)/360)
-  echo "fc cmfb phase $&phase: fu = $&fu Hz, margin = $&margin deg"
-  if fu > 0
-    let measured = measured + 1
-    if margin < pm_fc
-      let pm_fc = margin
-    end
-  end
-  destroy all
 
   let phase = phase + 1
-end
-if measured = 6
-  echo "main_pm_deg = $&pm_main"
-  echo "out_cmfb_pm_deg = $&pm_out"
-  echo "fc_cmfb_pm_deg = $&pm_fc"
-  let sum_dc_mv = sumdc_worst*1e3
-  let tail_margin_mv = tailm_worst*1e3
-  echo "sum_dc_mv = $&sum_dc_mv"
-  echo "tail_margin_mv = $&tail_margin_mv"
-else
-  echo "Error: loops: $&measured of 6 loop crossings were measured"
 end
 .endc
 .end

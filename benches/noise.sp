@@ -74,6 +74,15 @@ xsout vdd 0 sen senb ss2p ss2n soutp soutn svbp svcmo svref ota_out
 xscmo vdd 0 sen senb soutp soutn svcm svbp svcmo cmfb_out
 csl soutp soutn 2p
 
+* TAIL PROBE
+* a copy of the input pair's tail, its gate, source, drain and well held at the tail's own
+* voltages by controlled sources, so it draws nothing from the channel; its saturation voltage
+* is read here rather than on the device inside the core, which extraction renumbers
+etail_s tail_s 0 vdd 0 1
+etail_g tail_g 0 xch.vbp 0 1
+etail_d tail_d 0 xch.xota.tail 0 1
+xtail_probe tail_d tail_g tail_s tail_s sg13_lv_pmos w=22u l=2u ng=5
+
 * INPUT CAPACITOR
 vcin cina 0 dc 0 ac 1
 xcin cina 0 cin_array
@@ -106,6 +115,7 @@ let copyp = 0
 let copyn = 0
 let tail_vds = 0
 let tail_vdss = 0
+let probe_vds = 0
 let cin = 0
 let ctot1 = 0
 let ctot2 = 0
@@ -158,8 +168,9 @@ while rounds < 24
   let sourcen = i(esn)
   let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
   let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
-  let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
-  let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
+  let tail_vds = v(vdd) - v(xch.xota.tail)
+  let tail_vdss = @n.xtail_probe.nsg13_lv_pmos[vdss]
+  let probe_vds = @n.xtail_probe.nsg13_lv_pmos[vds]
   destroy all
   let rounds = rounds + 1
   echo "noise: search round $&rounds, vcm plus $&level_t V, drive $&source_t A"
@@ -312,7 +323,12 @@ echo "compp_a = $&compp" >> params.txt
 echo "compn_a = $&compn" >> params.txt
 echo "copyp_a = $&copyp" >> params.txt
 echo "copyn_a = $&copyn" >> params.txt
-echo "tail_vds_v = $&tail_vds" >> params.txt
-echo "tail_vdss_v = $&tail_vdss" >> params.txt
+* the tail's figures only from a probe that sat at the tail's own Vds
+if abs(probe_vds - tail_vds) < 1e-4
+  echo "tail_vds_v = $&tail_vds" >> params.txt
+  echo "tail_vdss_v = $&tail_vdss" >> params.txt
+else
+  echo "Error: noise: the tail probe sat at $&probe_vds V against the tail's $&tail_vds V"
+end
 .endc
 .end

@@ -221,6 +221,106 @@ def noise(options):
     return figures
 
 
+# LOOPS BENCH RECORDS
+# The loops deck echoes one "loops:" line for each operating point it judged and each loop it
+# measured, and the figures are formed here, so that a phase it rejected yields no figure.
+
+CHOPPED_LOOPS = ("main", "out_cmfb", "fc_cmfb")  # measured in both chopper phases
+BIAS_LOOPS = ("vcmb_record", "vcmb_reset", "vpr")  # measured once, the chopper does not reach them
+PHASES = (0, 1)
+
+
+def record_number(fields, key, line):
+    try:
+        position = fields.index(key)
+        value = float(fields[position + 1])
+    except (ValueError, IndexError):
+        raise ValueError(f"no number after {key!r} in {line!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{key} is {value} in {line!r}")
+    return value
+
+
+def loop_records(lines):
+    """Settled operating points by phase, and margins by phase and loop."""
+    settled, margins, reset = {}, {}, set()
+    for line in lines:
+        if not line.startswith("loops:"):
+            continue
+        fields = line.split()
+        try:
+            phase = int(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"no phase in {line!r}") from None
+        if fields[1] != "phase" or phase not in PHASES or len(fields) < 4:
+            raise ValueError(f"unknown record {line!r}")
+        kind = fields[3]
+        if kind == "rejected" or fields[3:5] == ["reset", "rejected"]:
+            continue
+        if fields[3:5] == ["reset", "settled"]:
+            if phase not in settled or phase in reset:
+                raise ValueError(f"reset operating point out of place in {line!r}")
+            record_number(fields, "offset_v", line)
+            reset.add(phase)
+            continue
+        if kind == "settled":
+            if phase in settled:
+                raise ValueError(f"phase {phase} settled twice")
+            settled[phase] = (record_number(fields, "sum_dc_v", line),
+                              record_number(fields, "tail_margin_v", line))
+        elif kind == "loop" and len(fields) > 4:
+            name = fields[4]
+            if name not in CHOPPED_LOOPS + BIAS_LOOPS:
+                raise ValueError(f"unknown loop {name!r} in {line!r}")
+            if phase not in settled:
+                raise ValueError(f"loop {name} was analysed in phase {phase}, which never settled")
+            if name == "vcmb_reset" and phase not in reset:
+                raise ValueError(f"loop {name} was analysed in phase {phase} with no reset "
+                                 "operating point accepted")
+            if (phase, name) in margins:
+                raise ValueError(f"loop {name} appears twice in phase {phase}")
+            if not record_number(fields, "fu_hz", line) > 0:
+                raise ValueError(f"loop {name} in phase {phase} has no unity-gain crossing")
+            margins[phase, name] = record_number(fields, "margin_deg", line)
+        else:
+            raise ValueError(f"unknown record {line!r}")
+    return settled, margins
+
+
+def loop_figures(settled, margins):
+    for phase in PHASES:
+        if phase not in settled:
+            raise ValueError(f"phase {phase} found no operating point that was accepted")
+    worst = {}
+    for name in CHOPPED_LOOPS + BIAS_LOOPS:
+        found = [margins[phase, name] for phase in PHASES if (phase, name) in margins]
+        if name in CHOPPED_LOOPS and len(found) < len(PHASES):
+            raise ValueError(f"loop {name} is not measured in both phases")
+        if not found:
+            raise ValueError(f"loop {name} is not measured")
+        worst[name] = min(found)
+    sum_dc = max((value for value, _ in settled.values()), key=abs)
+    return {
+        "main_pm_deg": worst["main"],
+        "out_cmfb_pm_deg": worst["out_cmfb"],
+        "fc_cmfb_pm_deg": worst["fc_cmfb"],
+        "vcmb_pm_deg": min(worst["vcmb_record"], worst["vcmb_reset"]),
+        "vcmb_record_pm_deg": worst["vcmb_record"],
+        "vcmb_reset_pm_deg": worst["vcmb_reset"],
+        "vpr_pm_deg": worst["vpr"],
+        "sum_dc_mv": sum_dc * 1e3,
+        "tail_margin_mv": min(margin for _, margin in settled.values()) * 1e3,
+    }
+
+
+def loops(options):
+    with open(data_path(options.log)) as log:
+        lines = log.read().splitlines()
+    if not any(line.startswith("loops:") for line in lines):
+        raise ValueError(f"{options.log} holds no loops record")
+    return loop_figures(*loop_records(lines))
+
+
 # COMMAND LINE
 
 def number(text):
@@ -266,6 +366,8 @@ def parser():
     command.add_argument("--amp2", default="amp2.raw")
     command.add_argument("--pseudo", default="pseudo.txt")
     command.add_argument("--params", default="params.txt")
+
+    bench("loops", loops, files=(), window=False).add_argument("--log", default="run.log")
     return top
 
 

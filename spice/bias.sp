@@ -1,4 +1,4 @@
-.subckt bias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vpr
+.subckt bias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vpr vcmb_probe=0 vpr_probe_v=0 vpr_probe_i=0
 
 * BETA MULTIPLIER
 xpa vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u $ vbp reference, 0.25 uA/um at L = 2u
@@ -49,7 +49,7 @@ xrcn vbcn_degen vss vss rppd w=0.5u l=22.96u b=29 $ 365 kOhm, 0.2 V at 0.5 uA
 * Miller two-stage with a class-AB output: it moves several uA either way from 1 uA of bias
 xtail tail vbp vdd vdd sg13_lv_pmos w=0.32u l=2u $ 0.1 uA, slews 45 pF in under 10 us
 xswt common enb tail vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum
-xinn mirror vcmb common vdd sg13_lv_pmos w=4u l=2u $ weak inversion, low Vsg for vcm up to 0.8 V
+xinn mirror vcmb_sense common vdd sg13_lv_pmos w=4u l=2u $ weak inversion, low Vsg for vcm up to 0.8 V
 xinp stage1 vcm common vdd sg13_lv_pmos w=4u l=2u $ as xinn
 xld mirror mirror vss vss sg13_lv_nmos w=2u l=8u $ long for first-stage gain
 xlc stage1 mirror vss vss sg13_lv_nmos w=2u l=8u $ as xld
@@ -82,10 +82,18 @@ xpr2 pr_mid vpr vss vdd sg13_lv_pmos w=150u l=1u ng=1000 $ as xpr1, drain on vss
 * amplifier: pr_src on the inverting side, so a high source pulls every gate down
 xpat pr_tail vbp vdd vdd sg13_lv_pmos w=0.4u l=2u $ about 0.1 uA
 xpap pr_load vcmb pr_tail vdd sg13_lv_pmos w=4u l=4u $ weak inversion, long for gain
-xpan vpr pr_src pr_tail vdd sg13_lv_pmos w=4u l=4u $ as xpap
+xpan vpr pr_sense pr_tail vdd sg13_lv_pmos w=4u l=4u $ as xpap
 xpld pr_load pr_load vss vss sg13_lv_nmos w=1u l=8u $ long, so the mirror holds at 0.17 to 0.65 V of output
 xplm vpr pr_load vss vss sg13_lv_nmos w=1u l=8u $ as xpld
 xpdpr vpr enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ gates low in power-down, so Cf is shorted
+
+* LOOP PROBES
+* Each feedback loop is broken at an amplifier input by a zero-volt source, with a current
+* source beside the servo's break, since neither side of that break has a low impedance.
+* Their AC values are zero in every use but the loops testbench, which sets them with alterparam.
+vbreak_vcmb vcmb_sense vcmb dc 0 ac {vcmb_probe}
+vbreak_vpr pr_sense pr_src dc 0 ac {vpr_probe_v}
+ibreak_vpr 0 pr_src dc 0 ac {vpr_probe_i}
 
 * POWER-DOWN PULLS
 * minimum switches, they carry no DC current

@@ -11,12 +11,12 @@ xfoot vssi en vss vss sg13_lv_nmos w=4u l=0.13u
 
 * TAIL
 * 5.5 uA at the bias density; long L for CMRR
-xtail ts vbp vdd vdd sg13_lv_pmos w=22u l=2u ng=5
+xtail tail vbp vdd vdd sg13_lv_pmos w=22u l=2u ng=5
 
 * INPUT PAIR
 * 5 um2 each in weak inversion, so that Cg with the switches stays under 50 fF
-xin1 fp gp ts vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xin2 fn gn ts vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xin1 fp gp tail vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xin2 fn gn tail vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * NMOS SINKS
 * 4.25 uA each, the CMFB mirror ratio of 4.25 from its 1 uA diode; W and L both doubled from
