@@ -10,7 +10,7 @@ venb enb_source 0 pwl(0 0 1u {vdd} 10u {vdd} 10.005u 0 300u 0 300.005u {vdd})
 ren en_source en 100
 renb enb_source enb 100
 
-xbias vdd 0 en enb vbp vbcp vbn vbcn vcm vcmb vpr bias
+xbias vdd 0 en enb vbp vbcp vbn vbcn vcm vcmb vcmb vpr vpr bias
 
 * LOADS
 cvbp vbp 0 1p

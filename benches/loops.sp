@@ -30,8 +30,9 @@ rdn inn 0 1e15
 * CHANNEL WITH ITS LOOPS OPENED
 * the blocks and connections of spice/channel.sp, with a probe source at each loop's break:
 * at the second-stage outputs, at the output CMFB's control line, at the folded-cascode CMFB's
+* control line, and at the feedback inputs of the vcm buffer and the pseudo-resistor gate servo
 xclk vdd 0 chop ben enp enb ci1 ci1b ci2 ci2b co1 co1b co2 co2b clkgen
-xbias vdd 0 enp enb vbp vbcp vbn vbcn vcm vcmb vpr bias
+xbias vdd 0 enp enb vbp vbcp vbn vbcn vcm vcmb vcmb_sense vpr vpr_replica bias
 xcinp inp sump cin_array
 xcinn inn sumn cin_array
 xcfp outn sump cap_cmim w=44.7u l=44.7u
@@ -68,7 +69,10 @@ vmp outp amp_p dc 0 ac {main}
 vmn outn amp_n dc 0 ac {-main}
 vco vcmol vcmo dc 0 ac {outcm}
 vcf vcmfcl vcmfc dc 0 ac {fccm}
-.param main=0 outcm=0 fccm=0 hold=1 reset=0
+vcb vcmb_sense vcmb dc 0 ac {buffer}
+vpb vpr_replica vpr dc 0 ac {servo}
+ipb 0 vpr dc 0 ac {servo_current}
+.param main=0 outcm=0 fccm=0 buffer=0 servo=0 servo_current=0 hold=1 reset=0
 
 * TAIL PROBE
 * A copy of the input pair's tail, so that its saturation voltage is read without a device
@@ -190,10 +194,10 @@ while phase < 2
     * margins to 0.001 degree, so they are measured in phase 0 alone.
     if phase = 0
       * VCM BUFFER, RECORDING LOAD
-      alterparam bias vcmb_probe=1
+      alterparam buffer=1
       reset
       ac dec 20 1 1g
-      let loop = -v(vcmb)/v(xbias.vcmb_sense)
+      let loop = -v(vcmb)/v(vcmb_sense)
       let mag = db(loop)
       let ph = 180/pi*cph(loop)
       let fu = -1
@@ -221,7 +225,7 @@ while phase < 2
       if reset_offset < 0.02
         echo "loops: phase $&phase reset settled offset_v $&reset_offset"
         ac dec 20 1 1g
-        let loop = -v(vcmb)/v(xbias.vcmb_sense)
+        let loop = -v(vcmb)/v(vcmb_sense)
         let mag = db(loop)
         let ph = 180/pi*cph(loop)
         let fu = -1
@@ -234,22 +238,24 @@ while phase < 2
         echo "loops: phase $&phase reset rejected offset_v $&reset_offset"
       end
       alterparam reset=0
-      alterparam bias vcmb_probe=0
+      alterparam buffer=0
 
       * PSEUDO-RESISTOR GATE SERVO
-      * Neither side of the break is low in impedance (the replica's source against the gate of
-      * the servo's input), so the loop gain comes from a voltage and a current injection
-      * (Middlebrook's double injection): T = (Tv Ti - 1)/(Tv + Ti + 2).
-      alterparam bias vpr_probe_v=1
+      * The servo drives the replica's gates from a high output impedance, which a voltage
+      * probe alone misreads, so the loop gain comes from a voltage and a current injection
+      * (Middlebrook's double injection): T = (Tv Ti - 1)/(Tv + Ti + 2). At the vcm buffer's
+      * break the two methods agreed to 0.01 degree with either load, so a voltage probe serves
+      * there.
+      alterparam servo=1
       reset
       ac dec 20 1 1g
-      let tv = -v(xbias.pr_src)/v(xbias.pr_sense)
+      let tv = -v(vpr)/v(vpr_replica)
       set voltage_run = $curplot
-      alterparam bias vpr_probe_v=0
-      alterparam bias vpr_probe_i=1
+      alterparam servo=0
+      alterparam servo_current=1
       reset
       ac dec 20 1 1g
-      let returned = i(v.xbias.vbreak_vpr)
+      let returned = i(vpb)
       let ti = -(1 + returned)/returned
       let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
       let mag = db(loop)
@@ -260,7 +266,7 @@ while phase < 2
       let margin = 180 + phu - 360*floor((360 + phu)/360)
       echo "loops: phase $&phase loop vpr fu_hz $&fu margin_deg $&margin"
       destroy all
-      alterparam bias vpr_probe_i=0
+      alterparam servo_current=0
     end
   end
 

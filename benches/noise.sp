@@ -64,7 +64,7 @@ xdrv_senb senb senbr vdd 0 sg13g2_buf_2
 vsph sphr 0 {vdd}
 xdrv_sph sph sphr vdd 0 sg13g2_buf_2
 xsph vdd 0 sph sph sen2 senb2 sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b clkgen
-xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svpr bias
+xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svcmb svpr svpr bias
 vssp ssump cmd dc 0 ac 1
 essn ssumn cmd ssump cmd -1
 xsota vdd 0 sen senb ssump ssumn sfop sfon ss2p ss2n sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b
@@ -75,12 +75,14 @@ xscmo vdd 0 sen senb soutp soutn svcm svbp svcmo cmfb_out
 csl soutp soutn 2p
 
 * TAIL PROBE
-* a copy of the input pair's tail, its gate, source, drain and well held at the tail's own
-* voltages by controlled sources, so it draws nothing from the channel; its saturation voltage
-* is read here rather than on the device inside the core, which extraction renumbers
-etail_s tail_s 0 vdd 0 1
-etail_g tail_g 0 xch.vbp 0 1
-etail_d tail_d 0 xch.xota.tail 0 1
+* A copy of the input pair's tail, so that its saturation voltage is read without a device
+* inside the core, which extraction renumbers. Its sources are set to the tail's gate, drain
+* and source voltages at the summing nodes' equilibrium, and one more operating point solves
+* it there; the copy stays apart from the channel. Controlled sources that followed the tail's
+* nets made some search levels find no operating point at slow_1p08V_0C.
+vtail_s tail_s 0 {vdd}
+vtail_g tail_g 0 0
+vtail_d tail_d 0 0
 xtail_probe tail_d tail_g tail_s tail_s sg13_lv_pmos w=22u l=2u ng=5
 
 * INPUT CAPACITOR
@@ -115,6 +117,9 @@ let copyp = 0
 let copyn = 0
 let tail_vds = 0
 let tail_vdss = 0
+let tail_source = 0
+let tail_gate = 0
+let tail_drain = 0
 let probe_vds = 0
 let cin = 0
 let ctot1 = 0
@@ -144,7 +149,10 @@ let source_b = 0
 * So the search also ends once the bracket is 20 uV wide, and the post script accepts what the
 * drives supply there within that resolution. The current tolerance is ngspice's default of
 * 1 pA: at 0.1 pA the solver failed at some levels at fast_1p32V_70C, shunt or no shunt.
-option abstol=1e-12
+* Newton gets 2000 iterations and gmin stepping a factor of 2 a step, as in the loops bench:
+* with the defaults (100 and 10), adding the tail copy was enough to lose the operating point
+* at some levels at slow_1p08V_0C and slow_1p08V_70C.
+option abstol=1e-12 gminfactor=2 itl1=2000
 let phase = 1
 let level_t = 0
 let source_t = 0
@@ -168,9 +176,9 @@ while rounds < 24
   let sourcen = i(esn)
   let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
   let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
-  let tail_vds = v(vdd) - v(xch.xota.tail)
-  let tail_vdss = @n.xtail_probe.nsg13_lv_pmos[vdss]
-  let probe_vds = @n.xtail_probe.nsg13_lv_pmos[vds]
+  let tail_source = v(vdd)
+  let tail_gate = v(xch.vbp)
+  let tail_drain = v(xch.xota.tail)
   destroy all
   let rounds = rounds + 1
   echo "noise: search round $&rounds, vcm plus $&level_t V, drive $&source_t A"
@@ -234,6 +242,17 @@ let level_fixed = vcm_level + level_t
 alter ecmd gain = 0
 alter vcmd dc = $&level_fixed
 
+* TAIL AT THE EQUILIBRIUM
+* the copy is judged at the fixed level that every analysis below uses
+alter vtail_s dc = $&tail_source
+alter vtail_g dc = $&tail_gate
+alter vtail_d dc = $&tail_drain
+op
+let tail_vds = v(vdd) - v(xch.xota.tail)
+let probe_vds = @n.xtail_probe.nsg13_lv_pmos[vds]
+let tail_vdss = @n.xtail_probe.nsg13_lv_pmos[vdss]
+destroy all
+
 * PSEUDO-RESISTOR COPIES
 * held at the equilibrium's levels, where the channel's stacks carry the leakage
 alter vprpa dc = $&forced_sump
@@ -257,7 +276,7 @@ ac lin 1 $&ac_hz $&ac_hz
 let coff = abs(imag(i(vssp)))/(2*pi*ac_hz)
 let ctot2 = abs(imag(i(vsp)))/(2*pi*ac_hz)
 destroy all
-option reltol=1e-4 vntol=1e-5 itl1=100
+option reltol=1e-4 vntol=1e-5
 alter vsph dc = $&supply
 
 * FIRST STAGE IN EACH PHASE

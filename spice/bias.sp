@@ -1,4 +1,4 @@
-.subckt bias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vpr vcmb_probe=0 vpr_probe_v=0 vpr_probe_i=0
+.subckt bias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vcmb_sense vpr vpr_replica
 
 * BETA MULTIPLIER
 xpa vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u $ vbp reference, 0.25 uA/um at L = 2u
@@ -46,7 +46,9 @@ xcn vbcn vbcn vbcn_degen vss sg13_lv_nmos w=1.33u l=0.5u $ 4u/0.5u cascode at a 
 xrcn vbcn_degen vss vss rppd w=0.5u l=22.96u b=29 $ 365 kOhm, 0.2 V at 0.5 uA
 
 * VCMB BUFFER
-* Miller two-stage with a class-AB output: it moves several uA either way from 1 uA of bias
+* Miller two-stage with a class-AB output: it moves several uA either way from 1 uA of bias.
+* Its inverting input is the port vcmb_sense, tied to vcmb where the reset switches take it, so
+* the loops testbench can break the loop there.
 xtail tail vbp vdd vdd sg13_lv_pmos w=0.32u l=2u $ 0.1 uA, slews 45 pF in under 10 us
 xswt common enb tail vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum
 xinn mirror vcmb_sense common vdd sg13_lv_pmos w=4u l=2u $ weak inversion, low Vsg for vcm up to 0.8 V
@@ -72,28 +74,22 @@ xop vcmb push out_head vdd sg13_lv_pmos w=20u l=0.5u ng=5 $ 20x xpushd, sources 
 * A replica of 1000 pseudo-resistor stacks in parallel takes 1 nA with its source held at vcm
 * by a small amplifier that drives every gate, so each stack in the channel passes about 1 pA
 * in saturation. The 1 nA is folded down through PMOS mirrors, since a long NMOS at
-* fast_1p32V_70C leaks about 1 nA a finger with its gate at its source.
+* fast_1p32V_70C leaks about 1 nA a finger with its gate at its source. The replica's gates are
+* the port vpr_replica, tied to vpr beside the channel's stacks, where the loops testbench can
+* break the loop.
 xprs pr_fold vbn pr_foot vss sg13_lv_nmos w=0.15u l=20u $ about 22 nA from the vbn reference
 xprf pr_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 xprd pr_fold pr_fold vdd vdd sg13_lv_pmos w=3.3u l=10u ng=22 $ 22 fingers of the source below
 xprc pr_src pr_fold vdd vdd sg13_lv_pmos w=0.15u l=10u $ one finger, 1 nA
-xpr1 pr_src vpr pr_mid vdd sg13_lv_pmos w=150u l=1u ng=1000 $ 1000 fingers of the pseudo-resistor device
-xpr2 pr_mid vpr vss vdd sg13_lv_pmos w=150u l=1u ng=1000 $ as xpr1, drain on vss so the stack is saturated
+xpr1 pr_src vpr_replica pr_mid vdd sg13_lv_pmos w=150u l=1u ng=1000 $ 1000 fingers of the pseudo-resistor device
+xpr2 pr_mid vpr_replica vss vdd sg13_lv_pmos w=150u l=1u ng=1000 $ as xpr1, drain on vss so the stack is saturated
 * amplifier: pr_src on the inverting side, so a high source pulls every gate down
 xpat pr_tail vbp vdd vdd sg13_lv_pmos w=0.4u l=2u $ about 0.1 uA
 xpap pr_load vcmb pr_tail vdd sg13_lv_pmos w=4u l=4u $ weak inversion, long for gain
-xpan vpr pr_sense pr_tail vdd sg13_lv_pmos w=4u l=4u $ as xpap
+xpan vpr pr_src pr_tail vdd sg13_lv_pmos w=4u l=4u $ as xpap
 xpld pr_load pr_load vss vss sg13_lv_nmos w=1u l=8u $ long, so the mirror holds at 0.17 to 0.65 V of output
 xplm vpr pr_load vss vss sg13_lv_nmos w=1u l=8u $ as xpld
 xpdpr vpr enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ gates low in power-down, so Cf is shorted
-
-* LOOP PROBES
-* Each feedback loop is broken at an amplifier input by a zero-volt source, with a current
-* source beside the servo's break, since neither side of that break has a low impedance.
-* Their AC values are zero in every use but the loops testbench, which sets them with alterparam.
-vbreak_vcmb vcmb_sense vcmb dc 0 ac {vcmb_probe}
-vbreak_vpr pr_sense pr_src dc 0 ac {vpr_probe_v}
-ibreak_vpr 0 pr_src dc 0 ac {vpr_probe_i}
 
 * POWER-DOWN PULLS
 * minimum switches, they carry no DC current

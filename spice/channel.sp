@@ -3,7 +3,9 @@
 
 * CLOCKS AND BIAS
 xclk vdd vss chop bias_en en enb ci1 ci1b ci2 ci2b co1 co1b co2 co2b clkgen
-xbias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vpr bias
+* the feedback inputs of the vcm buffer and of the pseudo-resistor gate servo are tied to their
+* outputs here
+xbias vdd vss en enb vbp vbcp vbn vbcn vcm vcmb vcmb vpr vpr bias
 
 * INPUT CAPACITORS
 xcinp inp sump cin_array

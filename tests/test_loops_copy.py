@@ -18,10 +18,12 @@ LOOPS = ROOT / "benches" / "loops.sp"
 
 # the channel's ports and internal nets as the loops bench names them
 NETS = {"vss": "0", "bias_en": "ben", "en": "enp"}
-# each loop's break: instance, then the channel's net and the bench's net on that instance
+# each loop's break: instance, then the channel's net (or the field's position, where the net
+# is on that instance twice) and the bench's net
 BREAKS = {
     "xota": {"vcmfc": "vcmfcl"},
     "xout": {"outp": "amp_p", "outn": "amp_n", "vcmo": "vcmol"},
+    "xbias": {10: "vcmb_sense", 12: "vpr_replica"},
 }
 # where the copy sits in the bench
 COPY_START = "* CHANNEL WITH ITS LOOPS OPENED"
@@ -63,11 +65,11 @@ def bench_instances(text):
 def renamed(name, fields):
     breaks = BREAKS.get(name, {})
     out = []
-    for field in fields:
+    for position, field in enumerate(fields):
         if "=" in field:
             out.append(field)
         else:
-            out.append(breaks.get(field, NETS.get(field, field)))
+            out.append(breaks.get(position, breaks.get(field, NETS.get(field, field))))
     return out
 
 
@@ -114,6 +116,13 @@ def test_an_unbroken_loop_is_found():
     bench = LOOPS.read_text().replace("amp_p amp_n vbp vcmol", "outp outn vbp vcmol", 1)
     found = differences(CHANNEL.read_text(), bench)
     assert len(found) == 1 and found[0].startswith("xout:")
+
+
+def test_an_unbroken_bias_loop_is_found():
+    # a copy that tied the vcm buffer's feedback input to its output, as the channel does
+    bench = LOOPS.read_text().replace("vcmb vcmb_sense vpr", "vcmb vcmb vpr", 1)
+    found = differences(CHANNEL.read_text(), bench)
+    assert len(found) == 1 and found[0].startswith("xbias:")
 
 
 def test_a_bench_without_the_copy_fails():
