@@ -74,17 +74,6 @@ xsout vdd 0 sen senb ss2p ss2n soutp soutn svbp svcmo svref ota_out
 xscmo vdd 0 sen senb soutp soutn svcm svbp svcmo cmfb_out
 csl soutp soutn 2p
 
-* TAIL PROBE
-* A copy of the input pair's tail, so that its saturation voltage is read without a device
-* inside the core, which extraction renumbers. Its sources are set to the tail's gate, drain
-* and source voltages at the summing nodes' equilibrium, and one more operating point solves
-* it there; the copy stays apart from the channel. Controlled sources that followed the tail's
-* nets made some search levels find no operating point at slow_1p08V_0C.
-vtail_s tail_s 0 {vdd}
-vtail_g tail_g 0 0
-vtail_d tail_d 0 0
-xtail_probe tail_d tail_g tail_s tail_s sg13_lv_pmos w=22u l=2u ng=5
-
 * INPUT CAPACITOR
 vcin cina 0 dc 0 ac 1
 xcin cina 0 cin_array
@@ -117,10 +106,6 @@ let copyp = 0
 let copyn = 0
 let tail_vds = 0
 let tail_vdss = 0
-let tail_source = 0
-let tail_gate = 0
-let tail_drain = 0
-let probe_vds = 0
 let cin = 0
 let ctot1 = 0
 let ctot2 = 0
@@ -149,10 +134,7 @@ let source_b = 0
 * So the search also ends once the bracket is 20 uV wide, and the post script accepts what the
 * drives supply there within that resolution. The current tolerance is ngspice's default of
 * 1 pA: at 0.1 pA the solver failed at some levels at fast_1p32V_70C, shunt or no shunt.
-* Newton gets 2000 iterations and gmin stepping a factor of 2 a step, as in the loops bench:
-* with the defaults (100 and 10), adding the tail copy was enough to lose the operating point
-* at some levels at slow_1p08V_0C and slow_1p08V_70C.
-option abstol=1e-12 gminfactor=2 itl1=2000
+option abstol=1e-12
 let phase = 1
 let level_t = 0
 let source_t = 0
@@ -176,9 +158,8 @@ while rounds < 24
   let sourcen = i(esn)
   let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
   let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
-  let tail_source = v(vdd)
-  let tail_gate = v(xch.vbp)
-  let tail_drain = v(xch.xota.tail)
+  let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
+  let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
   destroy all
   let rounds = rounds + 1
   echo "noise: search round $&rounds, vcm plus $&level_t V, drive $&source_t A"
@@ -242,17 +223,6 @@ let level_fixed = vcm_level + level_t
 alter ecmd gain = 0
 alter vcmd dc = $&level_fixed
 
-* TAIL AT THE EQUILIBRIUM
-* the copy is judged at the fixed level that every analysis below uses
-alter vtail_s dc = $&tail_source
-alter vtail_g dc = $&tail_gate
-alter vtail_d dc = $&tail_drain
-op
-let tail_vds = v(vdd) - v(xch.xota.tail)
-let probe_vds = @n.xtail_probe.nsg13_lv_pmos[vds]
-let tail_vdss = @n.xtail_probe.nsg13_lv_pmos[vdss]
-destroy all
-
 * PSEUDO-RESISTOR COPIES
 * held at the equilibrium's levels, where the channel's stacks carry the leakage
 alter vprpa dc = $&forced_sump
@@ -276,7 +246,7 @@ ac lin 1 $&ac_hz $&ac_hz
 let coff = abs(imag(i(vssp)))/(2*pi*ac_hz)
 let ctot2 = abs(imag(i(vsp)))/(2*pi*ac_hz)
 destroy all
-option reltol=1e-4 vntol=1e-5
+option reltol=1e-4 vntol=1e-5 itl1=100
 alter vsph dc = $&supply
 
 * FIRST STAGE IN EACH PHASE
@@ -342,12 +312,7 @@ echo "compp_a = $&compp" >> params.txt
 echo "compn_a = $&compn" >> params.txt
 echo "copyp_a = $&copyp" >> params.txt
 echo "copyn_a = $&copyn" >> params.txt
-* the tail's figures only from a probe that sat at the tail's own Vds
-if abs(probe_vds - tail_vds) < 1e-4
-  echo "tail_vds_v = $&tail_vds" >> params.txt
-  echo "tail_vdss_v = $&tail_vdss" >> params.txt
-else
-  echo "Error: noise: the tail probe sat at $&probe_vds V against the tail's $&tail_vds V"
-end
+echo "tail_vds_v = $&tail_vds" >> params.txt
+echo "tail_vdss_v = $&tail_vdss" >> params.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-"""The loops and noise benches judge the input pair's tail on a copy of it, not inside the core."""
+"""The loops bench judges the input pair's tail on a copy of it, not inside the core."""
 import re
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 import cdl_to_spice  # noqa: E402  (its logical_lines joins continuation lines)
 
 CHOPOTA = ROOT / "spice" / "chopota.sp"
-BENCHES = [ROOT / "benches" / "loops.sp", ROOT / "benches" / "noise.sp"]
+LOOPS = ROOT / "benches" / "loops.sp"
 PROBE = "xtail_probe"
 
 
@@ -49,24 +49,23 @@ def probe_problems(core_text, bench_text):
     return problems
 
 
-@pytest.mark.parametrize("bench", BENCHES, ids=lambda path: path.stem)
-def test_each_bench_judges_a_copy_of_the_tail(bench):
-    assert probe_problems(CHOPOTA.read_text(), bench.read_text()) == []
+def test_the_loops_bench_judges_a_copy_of_the_tail():
+    assert probe_problems(CHOPOTA.read_text(), LOOPS.read_text()) == []
 
 
 def test_a_resized_tail_is_found():
     core = CHOPOTA.read_text().replace("w=22u l=2u ng=5", "w=22u l=2u ng=4", 1)
-    problems = probe_problems(core, BENCHES[0].read_text())
+    problems = probe_problems(core, LOOPS.read_text())
     assert len(problems) == 1 and problems[0].startswith("probe")
 
 
 def test_a_probe_on_a_channel_net_and_a_core_read_are_found():
-    bench = BENCHES[1].read_text()
-    bench = bench.replace(f"{PROBE} tail_d tail_g", f"{PROBE} tail_d xch.vbp", 1)
-    bench += "let old = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]\n"
+    bench = LOOPS.read_text()
+    bench = bench.replace(f"{PROBE} tail_d tail_g", f"{PROBE} tail_d vbp", 1)
+    bench += "let old = @n.xota.xtail.nsg13_lv_pmos[vdss]\n"
     problems = probe_problems(CHOPOTA.read_text(), bench)
     assert len(problems) == 2
-    assert "xch.vbp" in problems[0] and "xota" in problems[1]
+    assert "vbp" in problems[0] and "xota" in problems[1]
 
 
 def test_a_bench_without_the_probe_fails():

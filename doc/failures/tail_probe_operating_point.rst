@@ -2,10 +2,10 @@ Loop and tail probes: operating points lost to netlist changes
 ==============================================================
 
 The loops bench breaks the vcm buffer and the pseudo-resistor gate servo for their phase
-margins, and the loops and noise benches judge the input pair's tail on a copy of it (22u/2u,
-ng = 5) placed in the bench, because an extracted core renumbers its devices and a read of the
-tail inside it breaks. Both kinds of probe are meant to leave the channel's operating point
-alone. The first versions did not, although they changed nothing in exact arithmetic.
+margins, and judges the input pair's tail on a copy of it (22u/2u, ng = 5) placed in the
+bench, because an extracted core renumbers its devices and a read of the tail inside it
+breaks. Both kinds of probe are meant to leave the channel's operating point alone. The first
+versions did not, although they changed nothing in exact arithmetic.
 
 Failures
 --------
@@ -17,22 +17,24 @@ Failures
   so did the copy on independent sources.
 - The first breaks were zero-volt sources (and a zero current source) inside the bias block,
   whose AC values a subcircuit parameter set. The loops bench solved at all four corners with
-  them, but the noise bench's search for the summing nodes' equilibrium then met a search
-  level with no operating point at slow_1p08V_0C and at slow_1p08V_70C, with the tail copy on
-  controlled sources and with it on independent ones. At slow_1p08V_70C the bias block without
-  the sources, or the sources without the copy, each solved at every level.
-- With the sources gone from the bias block, the noise bench with the tail copy on independent
-  sources still lost the operating point at slow_1p08V_0C, at the fixed second search level
-  (vcm plus 30 mV).
+  them, but the noise bench's search for the summing nodes' equilibrium, with a tail copy of
+  its own, then met a search level with no operating point at slow_1p08V_0C and at
+  slow_1p08V_70C, with the copy on controlled sources and with it on independent ones. At
+  slow_1p08V_70C the bias block without the sources, or the sources without the copy, each
+  solved at every level.
+- With the sources gone from the bias block, the noise bench with its tail copy on
+  independent sources still lost the operating point at slow_1p08V_0C, at the second search
+  level (vcm plus 30 mV, a fixed level, so the same in every run). Slower gmin stepping (a
+  factor of 2 a step) with 2000 Newton iterations solved that level but lost another at
+  slow_1p08V_70C.
 
 Cause
 -----
 
-Both operating points were already marginal: each needs gmin stepping, and the noise bench
-its 1e15 Ohm shunt as well. Any extra element changes the path that the stepping takes, and
-ngspice's default stepping (a factor of 10 a step) lost the path at some levels. The summing
-nodes' drive current is resolved only to about 0.5 pA, and an extra element moved it by about
-0.3 pA at slow_1p08V_70C, so the search also visited other levels.
+Both operating points were already marginal: each needs gmin stepping from a fresh start,
+and the noise bench its 1e15 Ohm shunt as well. Any extra element changes the order in which
+the solver eliminates, and so the path that the stepping takes, and the noise bench solves up
+to a dozen levels afresh, each a new chance to lose the path.
 
 Fixes
 -----
@@ -41,12 +43,22 @@ Fixes
   replica's gates (vpr_replica) are ports, tied to vcmb and vpr in the channel, so the
   channel's netlist solves exactly as before. The loops bench places the probe sources between
   those ports.
-- The tail copy sits on independent sources in both benches. Once the operating point is
+- The tail copy in the loops bench sits on independent sources. Once the operating point is
   found, the sources are set to the tail's gate, drain and source voltages, and one more
-  operating point solves the copy with the channel unchanged. A figure is given only if the
+  operating point solves the copy with the channel unchanged. A phase is accepted only if the
   copy's Vds matches the tail's net Vds to 0.1 mV. In a run at typ_1p20V_27C that also read the
   device inside the core, the copy and the tail agreed in Vds and Vdss to six digits in both
   phases (0.211498 and 0.142161 V in phase 0).
-- The noise bench steps gmin by a factor of 2, as the loops bench already did. Alone in a deck
-  of the two operating points at slow_1p08V_0C (vcm and vcm plus 30 mV), that solved both,
-  where the default factor lost the first.
+
+Still open
+----------
+
+The noise bench still reads the tail inside the core, as before. A copy in that bench needs a
+search that does not depend on fresh solutions. One was tried: the levels swept from vcm up
+by 0.3 V in 0.5 mV steps, each solved from the one below (601 levels in 7.6 s at
+slow_1p08V_0C), with the equilibrium at the zero of a straight line fitted to the drive
+current over 5 mV either side of its first change of sign, since the drive scatters by about
+0.4 pA from level to level. The sweep solved at both slow corners, and the whole deck ran at
+slow_1p08V_70C, but at slow_1p08V_0C the fresh operating point at the fitted level, which the
+later analyses need, failed in the same way. Those fresh solutions remain to be made robust
+before the copy can go into the noise bench.
