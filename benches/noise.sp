@@ -64,7 +64,7 @@ xdrv_senb senb senbr vdd 0 sg13g2_buf_2
 vsph sphr 0 {vdd}
 xdrv_sph sph sphr vdd 0 sg13g2_buf_2
 xsph vdd 0 sph sph sen2 senb2 sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b clkgen
-xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svpr bias
+xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svcmb svpr svpr bias
 vssp ssump cmd dc 0 ac 1
 essn ssumn cmd ssump cmd -1
 xsota vdd 0 sen senb ssump ssumn sfop sfon ss2p ss2n sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b
