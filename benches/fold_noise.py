@@ -24,7 +24,7 @@ PARAMETERS = (
     "drive_v", "iplus_a", "iminus_a",
     "forced_sump_v", "forced_sumn_v", "forced_outp_v", "forced_outn_v",
     "stackp_a", "stackn_a", "sourcep_a", "sourcen_a", "compp_a", "compn_a",
-    "copyp_a", "copyn_a", "tail_vds_v", "tail_vdss_v",
+    "copyp_a", "copyn_a", "tail_vds_v",
 )
 
 
@@ -452,9 +452,9 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         raise ValueError(f"{pseudo_path}: {error}") from None
 
     # tail
-    vds, vdss = params["tail_vds_v"], params["tail_vdss_v"]
-    if not (vds > 0 and vdss > 0):
-        raise ValueError(f"{params_path}: tail vds {vds:.6g} V and vdss {vdss:.6g} V must be positive")
+    vds = params["tail_vds_v"]
+    if not vds > 0:
+        raise ValueError(f"{params_path}: tail vds {vds:.6g} V must be positive")
 
     total = math.sqrt(amp ** 2 + switched ** 2 + leak_rms ** 2 + pseudo ** 2)
     figures = {
@@ -478,7 +478,7 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         "leak_uvrms": leak_rms * 1e6,
         "pseudo_uvrms": pseudo * 1e6,
         "sum_dc_mv": larger(*levels) * 1e3,
-        "tail_margin_mv": (vds - vdss) * 1e3,
+        "tail_vds_mv": vds * 1e3,
         "vin_uvrms": total * 1e6,
     })
     for name, value in figures.items():

@@ -105,7 +105,6 @@ let compn = 0
 let copyp = 0
 let copyn = 0
 let tail_vds = 0
-let tail_vdss = 0
 let cin = 0
 let ctot1 = 0
 let ctot2 = 0
@@ -158,8 +157,7 @@ while rounds < 24
   let sourcen = i(esn)
   let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
   let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
-  let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
-  let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
+  let tail_vds = v(vdd) - v(xch.xota.tail)
   destroy all
   let rounds = rounds + 1
   echo "noise: search round $&rounds, vcm plus $&level_t V, drive $&source_t A"
@@ -313,6 +311,5 @@ echo "compn_a = $&compn" >> params.txt
 echo "copyp_a = $&copyp" >> params.txt
 echo "copyn_a = $&copyn" >> params.txt
 echo "tail_vds_v = $&tail_vds" >> params.txt
-echo "tail_vdss_v = $&tail_vdss" >> params.txt
 .endc
 .end

@@ -361,7 +361,7 @@ PARAMS = {
     "forced_sump_v": 0.5705, "forced_sumn_v": 0.5705, "forced_outp_v": 0.5395, "forced_outn_v": 0.5415,
     "stackp_a": 2.01e-12, "stackn_a": 0.99e-12, "sourcep_a": -0.01e-12, "sourcen_a": 0.01e-12,
     "compp_a": 0.5e-12, "compn_a": 0.5e-12, "copyp_a": 2.03e-12, "copyn_a": 0.98e-12,
-    "tail_vds_v": 0.2125, "tail_vdss_v": 0.1425,
+    "tail_vds_v": 0.2125,
 }
 
 
@@ -438,7 +438,7 @@ def test_estimate(tmp_path):
     assert figures["leak_gross_pa"] == pytest.approx(3.0)
     assert figures["pseudo_uvrms"] == pytest.approx(pseudo, rel=1e-4)
     assert figures["sum_dc_mv"] == pytest.approx(31.0)
-    assert figures["tail_margin_mv"] == pytest.approx(70.0)
+    assert figures["tail_vds_mv"] == pytest.approx(212.5)
     assert figures["noise_gain"] == pytest.approx(1.01)
     assert figures["cp_ff"] == pytest.approx(0.0, abs=1e-6)
     assert figures["vin_uvrms"] == pytest.approx(

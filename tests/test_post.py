@@ -409,7 +409,7 @@ def test_noise(tmp_path, monkeypatch, capsys):
     assert figures["pseudo_uvrms"] == pytest.approx(pseudo, rel=1e-4)
     assert figures["vin_uvrms"] == pytest.approx(
         math.sqrt(amp ** 2 + switched ** 2 + leak ** 2 + pseudo ** 2), rel=1e-3)
-    assert figures["tail_margin_mv"] == pytest.approx(70.0)
+    assert figures["tail_vds_mv"] == pytest.approx(212.5)
 
     # the report lines carry no figure
     report = [line for line in lines if " = " not in line]
