@@ -64,7 +64,7 @@ xdrv_senb senb senbr vdd 0 sg13g2_buf_2
 vsph sphr 0 {vdd}
 xdrv_sph sph sphr vdd 0 sg13g2_buf_2
 xsph vdd 0 sph sph sen2 senb2 sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b clkgen
-xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svpr bias
+xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svcmb svpr svpr bias
 vssp ssump cmd dc 0 ac 1
 essn ssumn cmd ssump cmd -1
 xsota vdd 0 sen senb ssump ssumn sfop sfon ss2p ss2n sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b
@@ -105,7 +105,6 @@ let compn = 0
 let copyp = 0
 let copyn = 0
 let tail_vds = 0
-let tail_vdss = 0
 let cin = 0
 let ctot1 = 0
 let ctot2 = 0
@@ -158,8 +157,7 @@ while rounds < 24
   let sourcen = i(esn)
   let compp = @n.xch.xgcp.nsg13_lv_pmos[ige]
   let compn = @n.xch.xgcn.nsg13_lv_pmos[ige]
-  let tail_vds = @n.xch.xota.xtail.nsg13_lv_pmos[vds]
-  let tail_vdss = @n.xch.xota.xtail.nsg13_lv_pmos[vdss]
+  let tail_vds = v(vdd) - v(xch.xota.tail)
   destroy all
   let rounds = rounds + 1
   echo "noise: search round $&rounds, vcm plus $&level_t V, drive $&source_t A"
@@ -313,6 +311,5 @@ echo "compn_a = $&compn" >> params.txt
 echo "copyp_a = $&copyp" >> params.txt
 echo "copyn_a = $&copyn" >> params.txt
 echo "tail_vds_v = $&tail_vds" >> params.txt
-echo "tail_vdss_v = $&tail_vdss" >> params.txt
 .endc
 .end

@@ -110,40 +110,22 @@ def high_over(data, name, t_start, t_stop, level):
     return not (np.any(values[inside] < level) or np.any(bounds < level))
 
 
-def startup(options):
-    data = load(options.file, ("time", "chop", "enable", "ready", "vout"))
+def ready_over(data, t_start, t_stop, what):
+    """Fail unless ready stays high from t_start to t_stop."""
+    if not high_over(data, "ready", t_start, t_stop, logic_level(data["chop"], "chop")):
+        raise ValueError(
+            f"ready is not high over the whole {what} {t_start:.6g} to {t_stop:.6g} s")
+
+
+def settled(data, ready, settle_end, freq):
+    """Change of the chop-period average from ready to settle_end, the tone at freq taken out."""
     t = data["time"]
-    level = logic_level(data["enable"], "enable")
-    enabled, ready = counted_ready(data, options.ready_edge)
-    if not options.settle_at > 0:
-        raise ValueError(f"--settle-at must be positive, got {options.settle_at}")
-    settle_end = enabled + options.settle_at
     if t[-1] < settle_end:
-        raise ValueError(
-            f"record ends at {t[-1]:.6g} s, before enable + {options.settle_at:.6g} s "
-            f"= {settle_end:.6g} s")
-
-    # The settle figure assumes the channel stays ready until the second average.
-    try:
-        dropped = measure.crossing_time(t, data["ready"], level, rising=False, after=ready)
-    except ValueError:
-        dropped = math.inf
-    if dropped <= settle_end:
-        raise ValueError(f"ready falls at {dropped:.6g} s, before {settle_end:.6g} s")
-
+        raise ValueError(f"record ends at {t[-1]:.6g} s, before {settle_end:.6g} s")
     edges = measure.chop_edges(t, data["chop"], logic_level(data["chop"], "chop"))
-    first = np.flatnonzero(edges >= ready)
-    last = np.flatnonzero(edges <= settle_end)
-    if len(first) < 2 or len(last) < 2 or last[-1] - 1 < first[0]:
-        raise ValueError(
-            f"no whole chop periods both after ready at {ready:.6g} s "
-            f"and before {settle_end:.6g} s")
-    _, early = measure.period_averages(t, data["vout"], edges[first[0]:first[0] + 2])
-    _, late = measure.period_averages(t, data["vout"], edges[last[-1] - 1:last[-1] + 1])
-    return {
-        "ready_us": (ready - enabled) * 1e6,
-        "settle_mv": abs(early[0] - late[0]) * 1e3,
-    }
+    edges = edges[(edges >= ready) & (edges <= settle_end)]
+    vout = measure.without_tone(t, data["vout"], edges, freq)
+    return measure.settled_change(t, vout, edges, ready, settle_end)
 
 
 def settle(options):
@@ -162,29 +144,8 @@ def settle(options):
     return {"settle_mv": change * 1e3}
 
 
-def ready_over_window(data, options):
-    """Fail unless ready stays high from t_start to t_stop."""
-    if not high_over(data, "ready", options.t_start, options.t_stop,
-                     logic_level(data["chop"], "chop")):
-        raise ValueError(
-            f"ready is not high over the whole window {options.t_start:.6g} "
-            f"to {options.t_stop:.6g} s")
-
-
-def function(options):
-    data = load(options.file, ("time", "chop", "enable", "vin", "vout", "ready"))
-    t = data["time"]
-    if options.t_start < t[0] or options.t_stop > t[-1]:
-        raise ValueError(
-            f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
-            f"{t[0]:.6g} to {t[-1]:.6g} s")
-    counted_ready(data, options.ready_edge)
-    ready_over_window(data, options)
-    return {"gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop)}
-
-
-def supply_current(data, options):
-    edges = window_edges(data, options.t_start, options.t_stop)
+def supply_current(data, t_start, t_stop):
+    edges = window_edges(data, t_start, t_stop)
     current = measure.mean_over_periods(data["time"], data["idd"], edges)
     if not current > 0:
         raise ValueError(
@@ -192,19 +153,36 @@ def supply_current(data, options):
     return current
 
 
-def power(options):
+def function(options):
+    if not options.settle_at > 0:
+        raise ValueError(f"--settle-at must be positive, got {options.settle_at}")
     if not options.vdd > 0:
         raise ValueError(f"vdd must be positive, got {options.vdd}")
-    data = load(options.file, ("time", "chop", "enable", "ready", "idd"))
-    counted_ready(data, options.ready_edge)
-    ready_over_window(data, options)
-    current = supply_current(data, options)
-    return {"power_uw": options.vdd * current * 1e6, "idd_ua": current * 1e6}
+    data = load(options.file, ("time", "chop", "enable", "vin", "vout", "ready", "idd"))
+    t = data["time"]
+    if options.t_start < t[0] or options.t_stop > t[-1]:
+        raise ValueError(
+            f"window {options.t_start:.6g} to {options.t_stop:.6g} s is not inside the record "
+            f"{t[0]:.6g} to {t[-1]:.6g} s")
+    enabled, ready = counted_ready(data, options.ready_edge)
+    settle_end = enabled + options.settle_at
+    ready_over(data, options.t_start, options.t_stop, "window")
+    ready_over(data, options.power_from, options.power_to, "power window")
+    ready_over(data, ready + 1e-9, settle_end, "settling time")
+
+    current = supply_current(data, options.power_from, options.power_to)
+    return {
+        "gain_db": tone_gain(data, "vin", options.freq, options.t_start, options.t_stop),
+        "ready_us": (ready - enabled) * 1e6,
+        "settle_mv": settled(data, ready, settle_end, options.freq) * 1e3,
+        "power_uw": options.vdd * current * 1e6,
+        "idd_ua": current * 1e6,
+    }
 
 
 def powerdown(options):
     data = load(options.file, ("time", "chop", "ready", "idd"))
-    current = supply_current(data, options)
+    current = supply_current(data, options.t_start, options.t_stop)
     level = logic_level(data["chop"], "chop")
     t, ready = data["time"], data["ready"]
     if np.any(ready[(t >= options.t_start) & (t <= options.t_stop)] >= level):
@@ -237,6 +215,106 @@ def noise(options):
     return figures
 
 
+# LOOPS BENCH RECORDS
+# The loops deck echoes one "loops:" line for each operating point it judged and each loop it
+# measured, and the figures are formed here, so that a phase it rejected yields no figure.
+
+CHOPPED_LOOPS = ("main", "out_cmfb", "fc_cmfb")  # measured in both chopper phases
+BIAS_LOOPS = ("vcmb_record", "vcmb_reset", "vpr")  # measured once, the chopper does not reach them
+PHASES = (0, 1)
+
+
+def record_number(fields, key, line):
+    try:
+        position = fields.index(key)
+        value = float(fields[position + 1])
+    except (ValueError, IndexError):
+        raise ValueError(f"no number after {key!r} in {line!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{key} is {value} in {line!r}")
+    return value
+
+
+def loop_records(lines):
+    """Settled operating points by phase, and margins by phase and loop."""
+    settled, margins, reset = {}, {}, set()
+    for line in lines:
+        if not line.startswith("loops:"):
+            continue
+        fields = line.split()
+        try:
+            phase = int(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"no phase in {line!r}") from None
+        if fields[1] != "phase" or phase not in PHASES or len(fields) < 4:
+            raise ValueError(f"unknown record {line!r}")
+        kind = fields[3]
+        if kind == "rejected" or fields[3:5] == ["reset", "rejected"]:
+            continue
+        if fields[3:5] == ["reset", "settled"]:
+            if phase not in settled or phase in reset:
+                raise ValueError(f"reset operating point out of place in {line!r}")
+            record_number(fields, "offset_v", line)
+            reset.add(phase)
+            continue
+        if kind == "settled":
+            if phase in settled:
+                raise ValueError(f"phase {phase} settled twice")
+            settled[phase] = (record_number(fields, "sum_dc_v", line),
+                              record_number(fields, "tail_margin_v", line))
+        elif kind == "loop" and len(fields) > 4:
+            name = fields[4]
+            if name not in CHOPPED_LOOPS + BIAS_LOOPS:
+                raise ValueError(f"unknown loop {name!r} in {line!r}")
+            if phase not in settled:
+                raise ValueError(f"loop {name} was analysed in phase {phase}, which never settled")
+            if name == "vcmb_reset" and phase not in reset:
+                raise ValueError(f"loop {name} was analysed in phase {phase} with no reset "
+                                 "operating point accepted")
+            if (phase, name) in margins:
+                raise ValueError(f"loop {name} appears twice in phase {phase}")
+            if not record_number(fields, "fu_hz", line) > 0:
+                raise ValueError(f"loop {name} in phase {phase} has no unity-gain crossing")
+            margins[phase, name] = record_number(fields, "margin_deg", line)
+        else:
+            raise ValueError(f"unknown record {line!r}")
+    return settled, margins
+
+
+def loop_figures(settled, margins):
+    for phase in PHASES:
+        if phase not in settled:
+            raise ValueError(f"phase {phase} found no operating point that was accepted")
+    worst = {}
+    for name in CHOPPED_LOOPS + BIAS_LOOPS:
+        found = [margins[phase, name] for phase in PHASES if (phase, name) in margins]
+        if name in CHOPPED_LOOPS and len(found) < len(PHASES):
+            raise ValueError(f"loop {name} is not measured in both phases")
+        if not found:
+            raise ValueError(f"loop {name} is not measured")
+        worst[name] = min(found)
+    sum_dc = max((value for value, _ in settled.values()), key=abs)
+    return {
+        "main_pm_deg": worst["main"],
+        "out_cmfb_pm_deg": worst["out_cmfb"],
+        "fc_cmfb_pm_deg": worst["fc_cmfb"],
+        "vcmb_pm_deg": min(worst["vcmb_record"], worst["vcmb_reset"]),
+        "vcmb_record_pm_deg": worst["vcmb_record"],
+        "vcmb_reset_pm_deg": worst["vcmb_reset"],
+        "vpr_pm_deg": worst["vpr"],
+        "sum_dc_mv": sum_dc * 1e3,
+        "tail_margin_mv": min(margin for _, margin in settled.values()) * 1e3,
+    }
+
+
+def loops(options):
+    with open(data_path(options.log)) as log:
+        lines = log.read().splitlines()
+    if not any(line.startswith("loops:") for line in lines):
+        raise ValueError(f"{options.log} holds no loops record")
+    return loop_figures(*loop_records(lines))
+
+
 # COMMAND LINE
 
 def number(text):
@@ -265,17 +343,15 @@ def parser():
     bench("gain", gain, tone=True)
     bench("passband", passband)
     bench("ripple", ripple)
-    command = bench("startup", startup, window=False)
-    command.add_argument("--settle-at", dest="settle_at", type=number, required=True)
-    command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
     command = bench("settle", settle, window=False)
     command.add_argument("--ready", type=number, required=True)
     command.add_argument("--end", type=number, required=True)
-    bench("function", function, tone=True).add_argument(
-        "--ready-edge", dest="ready_edge", type=int, required=True)
-    command = bench("power", power)
-    command.add_argument("--vdd", type=number, required=True)
+    command = bench("function", function, tone=True)
     command.add_argument("--ready-edge", dest="ready_edge", type=int, required=True)
+    command.add_argument("--settle-at", dest="settle_at", type=number, required=True)
+    command.add_argument("--vdd", type=number, required=True)
+    command.add_argument("--power-from", dest="power_from", type=number, required=True)
+    command.add_argument("--power-to", dest="power_to", type=number, required=True)
     bench("powerdown", powerdown)
     bench("cmrr", cmrr, tone=True).add_argument(
         "--dm-freq", dest="dm_freq", type=number, required=True)
@@ -285,6 +361,8 @@ def parser():
     command.add_argument("--amp2", default="amp2.raw")
     command.add_argument("--pseudo", default="pseudo.txt")
     command.add_argument("--params", default="params.txt")
+
+    bench("loops", loops, files=(), window=False).add_argument("--log", default="run.log")
     return top
 
 
