@@ -42,7 +42,7 @@ clean:
 
 # RUNS OUTSIDE CI
 # The main bench (the whole macro with a 1 kHz tone) at typical, built from a fresh clone.
-.PHONY: function crossings startup-mismatch ripple-corners
+.PHONY: function crossings settle-mismatch ripple-corners
 function: all
 	signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C --out build/signoff/function
 
@@ -51,10 +51,10 @@ crossings: all
 	signoff sim signoff/extra/crossings.toml bias_start clkgen low_corner loops restart gain \
 	  -j $(or $(JOBS),4) --out build/signoff/crossings
 
-# The startup bench in 10 mismatch samples at typical.
-startup-mismatch: all
-	signoff sim signoff/extra/startup_mismatch.toml startup -j $(or $(JOBS),4) \
-	  --out build/signoff/startup_mismatch
+# The channel settling bench in 10 mismatch samples at typical.
+settle-mismatch: all
+	signoff sim signoff/extra/settle_mismatch.toml settle -j $(or $(JOBS),4) \
+	  --out build/signoff/settle_mismatch
 
 # The ripple bench in 30 mismatch samples at each locked corner.
 ripple-corners: all

@@ -8,7 +8,10 @@ reading of the plan and the specification, with nothing simulated. Rows R13 to R
 second round of the review, after the first transistor-level cut had run in CI on a fresh clone
 and single devices had been measured in ``.op`` and ``.noise``; where a later row changes an
 earlier fix, the earlier row says so. Row R25 came from reading the waveforms of the worst
-mismatch sample of the startup bench around the release of reset.
+mismatch sample of the startup bench around the release of reset. Rows R27 to R33 came from
+the third round, after the second cut had run in CI on a fresh clone: a reading of the
+netlists, benches and waveforms of that run for faults between the parts, and two runs of the
+macro in modes that no bench reached (asleep after a burst, and powered up with enable high).
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +47,7 @@ mismatch sample of the startup bench around the release of reset.
      - blocking
      - Reset shorts Cf and also ties both summing nodes to a buffered copy of vcm, so the loop
        is open during reset and starts from vcm at release.
-     - startup (settled) and function rows; the loops bench for the recording loop
+     - function rows (ready, settled); the loops bench for the recording loop
    * - R4
      - The power-down budget left out the clock generator, and long NMOS devices at Vgs = 0 leak
        several nA a square at fast_1p32V_70C.
@@ -114,8 +117,8 @@ mismatch sample of the startup bench around the release of reset.
      - serious
      - Fixed. The reset switches are fed from vcmb, a buffer in the bias block that sources
        4.5 uA and sinks 10 uA within 3 mV, and vcm feeds gates only.
-     - startup and function rows; the startup bench in 10 mismatch samples at typical,
-       ``make startup-mismatch``, outside CI (``doc/startup_mismatch.rst``)
+     - function rows; the own row settled_channel in 3 mismatch samples; the startup bench's
+       10 mismatch samples of the second cut (``doc/startup_mismatch.rst``)
    * - R13
      - On NMOS chopper switches and dummies at L = 0.5 um leak through their gates into the
        summing nodes: with reset closed, 13 pA (typ_1p20V_27C) to 62 pA (fast_1p32V_70C) a
@@ -169,8 +172,8 @@ mismatch sample of the startup bench around the release of reset.
      - Pseudo-resistor gates driven from a replica fed with 1 nA scaled from the bias, so each
        stack's saturation current follows the corner (0.56 to 2.3 pA); vcm lowered by about
        20 mV for the tail's margin at the higher summing-node level.
-     - noise and loops benches print sum_dc_mv and tail_margin_mv at every corner; the own row
-       tail_margin (at least 50 mV); low_corner
+     - noise and loops benches print sum_dc_mv at every corner, the loops bench tail_margin_mv
+       (R29); the own row tail_margin (at least 50 mV); low_corner
    * - R19
      - With Cin at 300 pF the electrode's 8.2 nF takes about 0.3 dB from the source.
      - serious, if gain were read from the source
@@ -227,8 +230,8 @@ mismatch sample of the startup bench around the release of reset.
      - serious
      - Fixed. Each plate of Cf goes to vcmb through its own switch; no switch joins an output
        to a summing node (``doc/failures/reset_captured_offset.rst``).
-     - startup and function rows; ``make startup-mismatch`` outside CI
-       (``doc/startup_mismatch.rst``); cmrr (stretch) in 10 samples
+     - function rows; settled_channel in 3 mismatch samples and ``make settle-mismatch`` in 10
+       (``doc/settle_channel.rst``); cmrr (stretch) in 10 samples
    * - R26
      - In the 10 cmrr mismatch samples the output's DC, 90 us after reset opens, lies between
        -179 and +128 mV (1.8 mV and less referred to the input) and moves toward zero by up to
@@ -239,3 +242,71 @@ mismatch sample of the startup bench around the release of reset.
      - Open; the settled output offset is a row still to be built, predicted by the model
        (signoff/pending: settled_offset, imbalance_drift).
      - cmrr (stretch) run at 10 samples; ``doc/failures/solver_stops.rst``
+   * - R27
+     - The startup bench's -50 mV was a constant source, which the operating point put across
+       the electrode's 8.2 nF, so inp stayed at 0 and the settled row measured a symmetric
+       circuit (2.6 to 6.6 uV of differential output at the four corners).
+     - blocking
+     - Ready, settled and active power come from the function run, whose +50 mV drift is a PWL
+       step while the channel sleeps. The 1 kHz tone is fitted to the chop-period averages from
+       ready to 2 ms and taken out of the record before the settled averages. An own row,
+       settled_channel, holds the settled change in 3 mismatch samples at typical on a channel
+       deck with a -50 mV step while asleep and bias_en and rst from kit buffers at the
+       sequencer's chop edges.
+     - function rows at every corner; settled_channel; ``make settle-mismatch`` (10 samples,
+       ``doc/settle_channel.rst``); ``tests/test_measure.py`` and ``tests/test_post.py`` (a known
+       step with and without a tone)
+   * - R28
+     - The startup and function decks repeated the same wake-up of the whole macro: 57 and 40
+       of 184 CPU minutes, before the drawn core, the model, the logic, the flow and three more
+       faults.
+     - serious
+     - The startup and power decks are gone; one function run per corner, to 2.03 ms, gives
+       gain, ready, settled and power (ten whole chop periods while recording).
+     - ``.ci/run`` prints the run's CPU total; README gives the figure of the CI run
+   * - R29
+     - The loops and noise benches read the tail device inside chopota (``@n...xtail...``),
+       which an extracted netlist renumbers, so the tail margin and the noise rows would stop
+       on the drawn core.
+     - blocking at extraction
+     - The tail's drain is the net ``tail`` of chopota, which the drawn core must label. The
+       loops bench judges saturation on a probe copy of the tail placed in the bench, on
+       independent sources set from the accepted operating point and checked against the
+       net voltages; the tail_margin row reads it. The noise bench prints the tail's Vds from
+       nets only, since any extra element there lost a search level's operating point
+       (``doc/failures/tail_probe_operating_point.rst``). Still to follow: the noise bench's
+       list of device shares names devices inside the core, which the extraction will rename.
+     - loops and noise at every corner; ``tests/test_tail_probe.py``
+   * - R30
+     - The loops bench analysed a phase whose operating point it had rejected, and with no
+       phase settled would print its starting values (1000 degrees, 0 mV).
+     - serious, latent
+     - The deck records each phase and runs a phase's analyses only once it settled; the
+       post-script prints the figures only when both phases settled.
+     - loops at every corner; ``tests/test_loops_post.py`` (no phase, one phase, garbled
+       records)
+   * - R31
+     - The vcm buffer (two-stage Miller, 1.9 pF, sized for 50 pF) drives both summing nodes and
+       Cf plates through the reset switches, and the pseudo-resistor gate servo drives 1000
+       replica fingers and every stack; neither showed a phase margin.
+     - serious
+     - The bias block brings each amplifier's feedback input out as a port (vcmb_sense,
+       vpr_replica), tied in the channel, and the loops bench breaks the loops there. No
+       circuit change was needed.
+     - rows vcmb_pm (worse of the reset and recording loads) and vpr_pm at every corner
+   * - R32
+     - Power-down current was measured only from power-up, never after a burst.
+     - checked, holds
+     - None needed: a run at fast_1p32V_70C that woke the macro to ready, dropped enable and
+       averaged over ten chop periods 100 to 500 us later drew 32.1 to 32.4 nA, against 31.3 nA
+       from power-up.
+     - that run, recorded here; powerdown row from power-up
+   * - R33
+     - With enable high at power-up, the reset hold compares the cut rail with vdd and so lets
+       the sequencer go at any supply (0.27 to 0.41 V); at slow_1p08V_0C ngspice stops in the
+       flip-flops as their rail ramps.
+     - serious
+     - Not fixed after three recorded attempts (``doc/failures/powerup_enable_high.rst``): a
+       resistor-loaded detector meets the release window on its own, but every version that
+       keeps the flip-flops' rail down until the supply is good stopped the restart bench.
+     - own rows powerup_ready and powerup_release, unmet and listed in ``signoff/pending``
