@@ -84,8 +84,18 @@ Where it stands
 ---------------
 
 The circuit is left as it was, since every version that holds the flip-flops' rail down broke
-the restart rows, which hold today. The detector of attempt 2 meets the release window on its
-own; what is missing is a way to bring the flip-flops' rail up, once the supply is good, that
-ngspice can follow at every corner. The stops in attempt 3 come within tens of ns of the header
-turning on from the detector, where the same header turning on from enable alone runs. The
-node waveforms around those stops were not read, and that is the next step.
+the restart rows, which hold today. Runs of the restart bench to 20.2 us at typ_1p20V_27C with
+the waveforms saved narrowed the stop down:
+
+- The detector trips 25 ns after the enable edge, and ngspice stops as its output starts to
+  rise, with the header still off and the cut rail still at vss.
+- With the detector's output driving only a dummy inverter (the header on enable alone) the
+  run goes through, and so it does with the sequencer's instance taken out of the deck.
+- A slower pull-down of the header gate, a buffer chain in front of the header, the clamp on
+  enable alone, no decoupling on the cut rail, and trtol 1 in place of 7 each still stopped at
+  the same time.
+
+So the stop comes from the kit flip-flops powering up from a rail at vss, all their nodes at
+zero, away from a source edge; the same power-up at the enable edge, where the source's
+breakpoints keep the steps short, runs. A soft start of the cut rail, or a rail that is never
+left fully discharged, is the next thing to try.
