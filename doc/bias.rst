@@ -55,20 +55,23 @@ vcm and vcmb to vss.
 Ports
 -----
 
-======  =========  ==========================================================
-port    direction  use
-======  =========  ==========================================================
-vdd     supply     1.08 to 1.32 V
-vss     supply
-en      in         high runs the block, full swing
-enb     in         exact complement of en
-vbp     out        PMOS source gate, L = 2u, 0.25 uA/um at typ_1p20V_27C
-vbcp    out        gate of the 6u/0.5u PMOS cascode over a 6u/2u source
-vbn     out        NMOS sink gate, L = 2u, 0.5 uA/um at typ_1p20V_27C
-vbcn    out        gate of the 4u/0.5u NMOS cascode over an 8.5u/2u sink
-vcm     out        common-mode reference, gates only
-vcmb    out        buffered vcm for the reset switches
-======  =========  ==========================================================
+===========  =========  ==============================================================
+port         direction  use
+===========  =========  ==============================================================
+vdd          supply     1.08 to 1.32 V
+vss          supply
+en           in         high runs the block, full swing
+enb          in         exact complement of en
+vbp          out        PMOS source gate, L = 2u, 0.25 uA/um at typ_1p20V_27C
+vbcp         out        gate of the 6u/0.5u PMOS cascode over a 6u/2u source
+vbn          out        NMOS sink gate, L = 2u, 0.5 uA/um at typ_1p20V_27C
+vbcn         out        gate of the 4u/0.5u NMOS cascode over an 8.5u/2u sink
+vcm          out        common-mode reference, gates only
+vcmb         out        buffered vcm for the reset switches
+vcmb_sense   in         the vcm buffer's inverting input, tied to vcmb in the channel
+vpr          out        pseudo-resistor gates, from the servo
+vpr_replica  in         the replica stack's gates, tied to vpr in the channel
+===========  =========  ==============================================================
 
 Using the bias
 --------------
@@ -145,6 +148,13 @@ that are not kept as benches:
   176 kHz.
 - With 45 pF in place of the 2 pF load in the bench above (``tran``), vcmb
   comes within 5 mV of vcm 7.0 to 8.6 us after en rises.
+
+The two feedback inputs are ports so that the loops bench can break both bias
+loops with the real channel on them: vcmb_pm (the vcm buffer with its reset and
+recording loads) and vpr_pm (the pseudo-resistor servo with the replica and
+every stack) are locked rows, 73.9 deg and 74.0 deg or more at the four corners
+(``signoff sim`` runs of 2026-12-25, schematic, before the CI run named in the
+README).
 
 Variants of the bench also ran start-up with en tied high through a 1 us and
 a 100 us supply ramp, and with en low for 20 us after running. The bias came

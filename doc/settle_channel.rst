@@ -1,10 +1,10 @@
 Channel settling in mismatch
 ============================
 
-The locked settled row reads the whole-macro function run, which has no mismatch, so its
-figure (a few uV) comes from a symmetric circuit. The settle bench measures the same figure on
-the channel alone in mismatch samples, so that an offset captured or released by the reset is
-seen. Its own row, ``settled_channel``, holds the change to at most 100 mV in each of 3
+The locked settled row reads the whole-macro function run at the four corners, with no
+mismatch (0.04 to 0.23 mV after a +50 mV drift while asleep, function runs of 2026-12-25). The
+settle bench measures the same figure on the channel alone in mismatch samples, so that an
+offset captured or released by the reset is seen. Its own row, ``settled_channel``, holds the change to at most 100 mV in each of 3
 mismatch samples at typ_1p20V_27C.
 
 The bench
@@ -93,11 +93,38 @@ of the window.
 - The chopper ripple is that of the ripple bench's same sample: sample 2, the worst of the
   ripple row, has 255 mVpp here against 259 mVpp there.
 
+Ten samples
+-----------
+
+``make settle-mismatch JOBS=4`` (``signoff/extra/settle_mismatch.toml``, the same bench in 10
+samples at typ_1p20V_27C, fixed seeds) was run once on 2026-12-25, schematic. Samples 1 to 3
+repeat the figures above.
+
+==========  ====================
+sample      settled change (mV)
+==========  ====================
+1           1.868
+2           0.071
+3           1.984
+4           1.946
+5           2.062
+6           0.288
+7           0.026
+8           1.299
+9           1.203
+10          stopped
+==========  ====================
+
+Sample 10 stopped with "timestep too small" at 0.16 us, in the supply ramp, at the rst
+buffer, so it has no figure and the run's row reads "not measured". That stop is in the
+bench's start from zero, not in the settling, and is not mended yet. The nine samples that
+ran meet the 100 mV of the row by a factor of 48 or more.
+
 What was not run
 ----------------
 
-- Only typ_1p20V_27C and three samples. The slow and fast corners and more samples have not
-  been run in mismatch on this bench.
+- Only typ_1p20V_27C. The slow and fast corners have not been run in mismatch on this
+  bench.
 - The bench has no sequencer, so ready is not measured here. The whole-macro function run
   checks that ready rises on the 18th rising chop edge.
 - The summing nodes were saved in one sample only, and the currents into them were not

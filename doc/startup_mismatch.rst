@@ -1,6 +1,13 @@
 Start-up in mismatch
 ====================
 
+This note keeps the runs of the startup bench of the second cut. That bench and its make
+target are gone: its -50 mV was a constant source, which the operating point put across the
+electrode's 8.2 nF, so the drift never reached the pins (design review R27). The settled
+figures below therefore come from the mismatch of the circuit alone, with the inputs at
+zero. The channel settling bench, with the drift applied while asleep, replaces it
+(``settle_channel.rst``).
+
 The startup bench (whole macro from enable, electrode at -50 mV, ready and the settled change
 of the differential output from ready to 2 ms after enable) in 10 mismatch samples at
 typ_1p20V_27C, outside CI: ``make startup-mismatch`` (``signoff/extra/startup_mismatch.toml``,

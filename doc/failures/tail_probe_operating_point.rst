@@ -50,11 +50,14 @@ Fixes
   device inside the core, the copy and the tail agreed in Vds and Vdss to six digits in both
   phases (0.211498 and 0.142161 V in phase 0).
 
-Still open
-----------
+Noise bench
+-----------
 
-The noise bench still reads the tail inside the core, as before. A copy in that bench needs a
-search that does not depend on fresh solutions. One was tried: the levels swept from vcm up
+The noise bench prints the tail's Vds from nets only (vdd less the net ``tail`` of the core)
+and no margin, and the own row tail_margin reads the loops bench, whose copy holds. The noise
+bench gave the same 6.3847 uVrms at slow_1p08V_0C with the net read as with the device read
+(``signoff sim`` of 2026-12-25). A copy in the noise bench would need a search that does not
+depend on fresh solutions. One was tried: the levels swept from vcm up
 by 0.3 V in 0.5 mV steps, each solved from the one below (601 levels in 7.6 s at
 slow_1p08V_0C), with the equilibrium at the zero of a straight line fitted to the drive
 current over 5 mV either side of its first change of sign, since the drive scatters by about
