@@ -209,8 +209,9 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
      - Whole-macro decks at ``reltol=1e-4 trtol=7``, with reltol loosened once the sequencer's
        clock gate has stopped it; function ends one tone period after ready; power averages ten
        chop periods; passband and cmrr in one multi-tone transient each; only read nodes saved;
-       gain, passband and cmrr at reltol 2e-3 (``doc/failures/solver_stops.rst``). Still open:
-       four CI runs of the same work used 196.4, 199.1, 208.2 and 220.4 CPU minutes.
+       gain, passband and cmrr at reltol 2e-3 (``doc/failures/solver_stops.rst``). Four CI runs
+       of that work used 196.4 to 220.4 CPU minutes; with the startup and power decks folded
+       into the function run (R28), the CI run of 2026-12-25 named in the README used 130.2.
      - ``.ci/run`` prints the run's CPU total; README gives the figure of the CI run
    * - R24
      - The schematic carried no wire loads, so Cg, the summing nodes and the phase lines were

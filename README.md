@@ -57,23 +57,23 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
 
 ### Operating point per corner
 
-Schematic, from the `.ci/run` of 2026-12-24 named under Results: vcm and vcmb from the
-bias_start bench, the rest from the noise bench at the channel's own closed-loop operating
-point.
+Schematic, from the `.ci/run` named under Results: vcm and vcmb from the bias_start bench, the
+outputs and summing nodes from the noise bench at the channel's own closed-loop operating
+point, the tail margin from the loops bench.
 
 | corner | vcm (V) | vcmb (V) | outputs (V) | summing nodes (V) | summing nodes above outputs (mV) | tail margin (mV) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 0.544 | 0.544 | 0.543 | 0.571 | 28.3 | 69.4 |
-| slow_1p08V_0C | 0.411 | 0.412 | 0.407 | 0.435 | 28.4 | 54.1 |
-| slow_1p08V_70C | 0.372 | 0.373 | 0.373 | 0.403 | 30.3 | 74.8 |
-| fast_1p32V_70C | 0.656 | 0.655 | 0.658 | 0.680 | 21.5 | 106.4 |
+| typ_1p20V_27C | 0.544 | 0.544 | 0.543 | 0.571 | 28.3 | 70.9 |
+| slow_1p08V_0C | 0.411 | 0.412 | 0.407 | 0.435 | 28.4 | 55.8 |
+| slow_1p08V_70C | 0.372 | 0.373 | 0.373 | 0.403 | 30.3 | 65.3 |
+| fast_1p32V_70C | 0.656 | 0.655 | 0.658 | 0.680 | 21.5 | 104.9 |
 
-The tail margin is the input pair's tail drain-source voltage less the model's saturation
-voltage, at that operating point. The net leakage into each summing node is 0.9 to 2.5 pA; the
-currents that meet there, counted without sign for their shot noise, add up to 1.0 to 10.5 pA
-(the most at fast_1p32V_70C, where the compensating device draws out most of the pair's gate
-current). The summing-node level is solved to a few mV (the noise bench's search resolves the
-drive current to about 1 pA).
+The tail margin is the input pair's tail drain-source voltage, taken from nets, less the
+saturation voltage of a copy of the tail placed in the loops bench at the same terminal
+voltages, the worse of both chopper phases. The net leakage into each summing node is 0.9 to
+2.5 pA, and the currents that meet there, counted without sign for their shot noise, add up to
+1.0 to 10.5 pA. The noise bench solves the summing-node level to a few mV; the loops bench,
+at a coarser tolerance, puts it 23 to 42 mV above the outputs.
 
 Block notes are in `doc/`, the failures met on the way and their fixes in `doc/failures/`, and
 the design review table in `doc/design_review.rst`.
@@ -81,19 +81,16 @@ the design review table in `doc/design_review.rst`.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet), from one `.ci/run` on a fresh
-clone of commit 45ef202 on 2026-12-24, that is `signoff run signoff/sibchopamp.toml` with the
-limits locked for sibchopamp. Its last line was SIGNOFF OPEN: every item that failed is on the
-list in `signoff/pending`. The run used 196.4 CPU minutes (11757 s user, 30 s system) and took
-26.2 minutes on 8 cores, the planted fault included; the budget is 200 CPU minutes. The same
-work, in a `.ci/run` of commit 99c7590 half an hour earlier (it differs only in a test of the
-loops bench and in documents), used 220.4 CPU minutes (13222 s user, 36 s system, 29.5 minutes
-elapsed), and a third on commit 63620dd (documents only after 45ef202) gave the same figures
-in 208.2 CPU minutes (12459 s user, 32 s system, 27.5 minutes elapsed), and a fourth on commit
-6664b9e (a simpler loops-copy test since then) in 199.1 (11915 s user, 30 s system, 26.5 minutes
-elapsed), again with the same figures. Two runs of the circuit before the last bench changes
-used 197.9 and 203.2. This machine's speed drifts with its host's load by about 20%
-(`doc/failures/solver_stops.rst`), so the budget is met in some runs and missed in others: it
-is not held with margin.
+clone of commit 1444eca on 2026-12-25 with an empty HOME, that is `signoff run
+signoff/sibchopamp.toml` with the limits locked for sibchopamp. Its last line was SIGNOFF OPEN:
+every item that failed is on the list in `signoff/pending`. The run used 130.2 CPU minutes
+(7792 s user, 22 s system) and took 17.8 minutes on 8 cores, the planted fault included,
+against a budget of 160 before the core is drawn. The longest single run was the function
+deck at slow_1p08V_0C, 12.8 minutes. The runs' own times (from each run folder's files) were:
+function 48.2 minutes for four corners, cmrr 20.4 for ten samples, ripple 13.0 for thirty,
+settle 9.9 for three, noise 8.9, passband 6.7, gain 6.4, restart 5.8, loops 3.9, powerup 2.1,
+and 3.4 for bias_start, clkgen, low_corner and powerdown together; the planted fault's four
+clkgen runs took 23 s.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
@@ -102,65 +99,106 @@ is not held with margin.
 | passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.54 to 1.22 dB | slow_1p08V_0C | met |
 | noise (estimate) | at most 3 uVrms | 6.38 to 7.45 uVrms | fast_1p32V_70C | unmet after three attempts (`doc/noise_attempts.rst`) |
 | ripple, 30 samples | at most 400 mVpp | 259.1 mVpp | typ_1p20V_27C sample 2 | met |
-| ready | at most 500 us | 345 us | every corner | met |
-| settled | at most 100 mV | 0.0024 to 0.0062 mV | fast_1p32V_70C | met |
-| active_power | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
+| ready (function run) | at most 500 us | 345 us | every corner | met |
+| settled (function run, tone taken out) | at most 100 mV | 0.042 to 0.231 mV | fast_1p32V_70C | met |
+| active_power (function run) | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
 | powerdown_current | at most 200 nA | 31.3 nA | fast_1p32V_70C | met |
-| cmrr, 10 samples (stretch) | at least 60 dB | 77.9 to 108.2 dB | typ_1p20V_27C sample 2 | met; above about 80 dB a sample's figure is at the transient's numerical resolution: between reltol 1e-3 and 2e-3 (trtol 5) sample 4 read 100.3 and 83.3 dB, while the worst, sample 2, read 77.1 and 77.9 dB |
+| cmrr, 10 samples (stretch) | at least 60 dB | 77.9 to 108.2 dB | typ_1p20V_27C sample 2 | met |
 | function_typical | 39.5 to 40.5 dB | 39.903 dB | typ_1p20V_27C | met |
 | function_corners | 39.5 to 40.5 dB | 39.860 to 39.903 dB | slow_1p08V_70C | met |
 | main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
-| fc_cmfb_pm | at least 45 deg | 131.9 to 148.4 deg | fast_1p32V_70C | met |
-| out_cmfb_pm | at least 45 deg | 104.8 to 109.8 deg | fast_1p32V_70C | met |
+| fc_cmfb_pm | at least 45 deg | 131.9 to 148.3 deg | fast_1p32V_70C | met |
+| out_cmfb_pm | at least 45 deg | 104.7 to 109.9 deg | fast_1p32V_70C | met |
+| vcmb_pm (worse of reset and recording loads) | at least 45 deg | 73.9 to 77.6 deg | slow_1p08V_70C | met |
+| vpr_pm | at least 45 deg | 74.0 to 78.0 deg | fast_1p32V_70C | met |
 | bias_start | at most 100 us | 0.63 to 0.72 us | slow_1p08V_70C | met |
 | clkgen dead time, input and output phases | at least 20 ns | 48.5 and 48.2 ns | fast_1p32V_70C | met |
 | clkgen output edges after input edges | at least 50 ns | 102.6 ns | fast_1p32V_70C | met |
 | clkgen skew of each phase and its complement | at most 2 ns | 0.4 ns | slow_1p08V_0C | met |
-| restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | typ_1p20V_27C | met |
-| tail_margin | at least 50 mV | 54.1 to 106.4 mV | slow_1p08V_0C | met |
+| restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | every corner | met |
+| powerup_ready (enable high from power-up) | 18 edges | 18 at three corners; no figure at slow_1p08V_0C, where ngspice stops | slow_1p08V_0C | unmet (`doc/failures/powerup_enable_high.rst`) |
+| powerup_release | 0.5 to 0.95 V | 0.269 to 0.409 V at three corners; no figure at slow_1p08V_0C | fast_1p32V_70C | unmet, as above |
+| tail_margin | at least 50 mV | 55.8 to 104.9 mV | slow_1p08V_0C | met |
+| settled_channel, 3 samples | at most 100 mV | 0.071 to 1.98 mV | typ_1p20V_27C sample 3 | met |
 | model_gain | at most 0.3 dB | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | open |
+
+The function run wakes the whole macro from a supply ramp, with the electrode drifted by +50 mV
+while asleep, and gives the gain, ready, the settled change and the active power. Ready rose on
+the 18th rising chop edge after enable at every corner, and the gain equals that of the shorter
+deck it replaced (39.903 dB at typ_1p20V_27C, 39.860 dB at slow_1p08V_70C). The settled change
+takes the 1 kHz tone, fitted to the chop-period averages from ready to 2 ms after enable, out
+of the record before the two period averages are compared; with the tone left in the same
+record reads 3.3 to 3.9 mV.
 
 The noise row is an estimate, since ngspice has no periodic noise analysis: .noise with the
 choppers held in each phase, folded around 50 kHz and its odd harmonics, with the feedback
 network, the leakage shot noise and the switched input capacitance added, the electrode
 excluded. At typ_1p20V_27C it is 6.77 uVrms: the first stage 5.34 (the pair 4.52, the sinks
-1.88, the sources 1.72), the switched input capacitance 4.13, the pseudo-resistors 0.40 and the
-leakage 0.22. A fit of the three attempts puts a floor of 3.2 uVrms under any pair area and Cin
-at the present first-stage current; the row stays printed as unmet.
+1.88, the sources 1.72), the switched input capacitance 4.13, the pseudo-resistors and the
+leakage a few tenths. A fit of the three attempts puts a floor of 3.2 uVrms under any pair area
+and Cin at the present first-stage current, and the row stays printed as unmet. The locked row
+carries the three attempts under `out_of_reach`, and signoff reads each of those entries as the
+name of a file of records: this run reported "there is no file attempt 1, ..." under the noise
+row, which is open in `signoff/pending` either way.
 
-The earlier `.ci/run` of the same day, on commit 956e701 with the first reset, gave cmrr of
-38.8 to 104.5 dB (3 of 10 samples under 60 dB, the worst with the largest output offsets) and
-used 178.6 CPU minutes; the change of reset (`doc/failures/reset_captured_offset.rst`) is what
-lies between the two runs, with the bench settings that it needed.
+Above about 80 dB a cmrr sample's figure is at the transient's numerical resolution: between
+reltol 1e-3 and 2e-3 (trtol 5) sample 4 read 100.3 and 83.3 dB, while the worst, sample 2, read
+77.1 and 77.9 dB (runs of 2026-12-24).
 
-### Gain at the pins and from the source
+### Input impedance and the electrode
 
 Gain is defined at the channel's pins, from inp and inn to outp and outn, as the benches
-measure it. The electrode model (10 kOhm and 8.2 nF in series on each side) divides the source
-against Cin. From the gain transients of the run above (the fitted 1 kHz amplitudes of the
-pins and the output against the 50 uV amplitude of the source):
+measure it. Each input sees Cin, 100 units of cap_cmim or about 300 pF, into a summing node
+that the loop holds still, so the input impedance at 1 kHz is about 530 kOhm from each input
+to the reference and 1.06 MOhm between inp and inn. An electrode of resistance R in series
+with Ce divides the source against Cin by 1/|1 + Cin/Ce + j 2 pi f Cin R|. The table is
+computed from that expression with Cin = 300 pF, R = 10 kOhm and the pin gain of the gain
+bench at typ_1p20V_27C in the run above (39.904 dB); it is not a simulation with each
+electrode.
 
-| corner | at the pins (dB) | from the source (dB) |
+| electrode (10 kOhm in series with) | divider at 1 kHz (dB) | gain from the source (dB) |
 |---|---|---|
-| typ_1p20V_27C | 39.90 | 39.58 |
-| slow_1p08V_0C | 39.88 | 39.52 |
-| slow_1p08V_70C | 39.86 | 39.51 |
-| fast_1p32V_70C | 39.88 | 39.59 |
+| 8.2 nF (the specified electrode) | -0.31 | 39.59 |
+| 1 nF | -2.28 | 37.62 |
+| 300 pF | -6.03 | 33.88 |
+| 100 pF | -12.05 | 27.85 |
 
-From the source the gain is 0.29 to 0.36 dB lower; at slow_1p08V_70C it sits at 39.51 dB, on
-the edge of the row's lower limit. A user who reads the gain from the electrode must count this
-divider.
+At slow_1p08V_70C the pin gain is 39.863 dB, so the specified electrode leaves 39.55 dB from
+the source, close to the row's lower limit. A user who reads the gain from the electrode must
+count this divider, and a small electrode loses far more.
+
+### Where the design departs from the specification's architecture
+
+- The choppers are NMOS switches with half-size dummies, not transmission gates. At the
+  summing-node level (0.43 to 0.68 V over the corners) a 0.4u/0.13u PMOS is 28 MOhm at
+  slow_1p08V_0C against 20.8 kOhm for a 0.6u/0.13u NMOS, so the PMOS half adds almost no
+  conductance. It did add to Cg and put about 0.3 pA of well leakage into each summing node at
+  slow_1p08V_70C, where the node has no DC path but a pseudo-resistor
+  (`doc/failures/summing_node_operating_point.rst`).
+- Reset ties each plate of Cf to vcmb through its own switch, instead of a switch that shorts
+  Cf. A switch across Cf alone closes the main loop near unity feedback with Cin on the
+  output. The first reset, a switch across Cf and one from each summing node to vcm, held each
+  summing node on a divider and captured the input pair's offset at release: a settled change
+  of 100.3 mV in one of ten mismatch samples, against 0.42 to 3.50 mV with the present reset
+  (`doc/startup_mismatch.rst`, `doc/failures/reset_captured_offset.rst`).
+- A 0.4u/0.2u PMOS with its gate on vss sits on each summing node and draws gate current out
+  against the input pair's gate current in. At fast_1p32V_70C about 6.5 pA flows into each node
+  and the device draws about 4 pA of it back, leaving 2.5 pA net (noise bench of the run above:
+  10.5 pA counted without sign, 2.5 pA net), which the pseudo-resistor carries with the summing
+  node 21.5 mV above its output.
 
 ### Runs outside CI
 
 - `make crossings`: each block's shortest bench at four corners that cross the locked ones;
-  every figure met (`doc/crossings.rst`).
-- `make startup-mismatch`: the startup bench in 10 mismatch samples at typ_1p20V_27C. Ready
-  rose at 345 us in every sample; the settled change was 0.42 to 3.50 mV with the reset as
-  built, and 1.3 to 100.3 mV with the first reset, which captured the input pair's offset
-  (`doc/startup_mismatch.rst`).
+  every figure met (`doc/crossings.rst`, runs of 2026-12-24).
+- `make settle-mismatch`: the channel settling bench in 10 mismatch samples at typ_1p20V_27C,
+  0.026 to 2.06 mV in nine samples; sample 10 stopped in the bench's supply ramp
+  (`doc/settle_channel.rst`).
+- `make ripple-corners`: the ripple bench's 30 samples at each locked corner. Sample 2 is the
+  worst everywhere, 315.9 mVpp at fast_1p32V_70C; four samples at the two slow corners stopped
+  in the solver (`doc/ripple_corners.rst`).
 
 ### Where the simulations differ from the plan
 
@@ -168,28 +206,25 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
 
 - The summing nodes sit 21 to 31 mV above their outputs at the closed-loop operating point, not
   the few mV that the plan expects across the pseudo-resistors (section Blocks); the tail keeps
-  54 mV or more of margin at that level, so the row holds.
+  55.8 mV or more of margin at that level, so the row holds.
 - vcm is 0.411 V at slow_1p08V_0C and 0.656 V at fast_1p32V_70C, against about 0.38 V and
   about 0.8 V in the plan (section Common mode and headroom).
-- The startup deck does run with its tolerances loosened (reltol 1e-3 after 400 us, once the
-  sequencer's clock gate has stopped), where the plan expected that to stop it (section
-  Verification).
-- The whole sign-off run took 196.4, 199.1, 208.2 and 220.4 CPU minutes in four runs of the
-  same work with one planted fault (197.9 and 203.2 before the gain, passband and cmrr decks moved to looser
-  tolerances), against the plan's estimate of about 240 CPU minutes at four faults (section
-  Verification). It does not hold the budget of 200 with margin, and three more faults are
-  still to come. Device evaluation takes most of the time: 4.1 ms an iteration for the 696 MOS
-  devices of a whole-macro deck, 354 of them in the sequencer's kit cells, against 1.28 ms for
-  the 278 of a channel deck. The looser settings tried beyond those adopted either stopped a
-  deck with "timestep too small" at some corner or sample, saved little, or have not been run at
-  every corner (`doc/failures/solver_stops.rst`).
+- The function deck runs with its tolerances loosened after ready (reltol 1e-3 from 380 us),
+  where the plan expected that to stop a deck of the whole macro (section Verification).
+- The sign-off run used 130.2 CPU minutes, against the plan's estimate of about 140 before the
+  core is drawn (section Verification). The function deck took 11.0 to 12.8 minutes a corner
+  against about 14.5, the new settle row 3.3 to 3.4 minutes a sample, and the loops bench
+  about 1 minute a corner with the two bias loops. The machine's speed drifts with its host's
+  load by about 20% (`doc/failures/solver_stops.rst`).
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
   Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
-- The plan's reset (a switch across each Cf and one from each summing node to vcm) put each
-  summing node on a divider between its output and vcmb, which captured the input pair's offset
-  at release (section Modes and sequence; `doc/failures/reset_captured_offset.rst`). Each plate
-  of Cf now goes to vcmb through its own switch.
+- The plan's reset (a switch across each Cf and one from each summing node to vcm) captured the
+  input pair's offset at release (section Modes and sequence). Each plate of Cf now goes to
+  vcmb through its own switch.
+- With enable high from power-up the sequencer leaves reset at 0.27 to 0.41 V, and no version
+  of an absolute supply detector tried so far lets the kit flip-flops' rail come up in a way
+  that ngspice follows at every corner (`doc/failures/powerup_enable_high.rst`).
 
 ## Use
 
@@ -200,7 +235,8 @@ From the project root, with the tools below installed:
     make test         # the project's tests
 
 `make function` runs `signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C`,
-the whole macro from enable with a 1 kHz tone after ready, and writes its run under
+the whole macro from a supply ramp to 2 ms after enable with a 1 kHz tone (gain, ready, the
+settled change and active power), and writes its run under
 `build/signoff/function`. The sign-off tool `signoff` is needed and is not part of this
 project. It runs every bench at every corner (`signoff run signoff/sibchopamp.toml`), and only
 its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
