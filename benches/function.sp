@@ -23,6 +23,14 @@ xdrv_enable enable enabler vbench 0 sg13g2_buf_2
 .include $ROOT/benches/chop.sp
 xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 
+* BREAKPOINT COMB
+* Once enable is high at 25 us the supply detector turns the header on some tens of ns later, away from
+* any source edge, and from a step of that size ngspice found no solution for the kit
+* flip-flops waking on the cut rail. A comb of breakpoints every 2 ns, set in the control
+* block, keeps the steps short there (doc/failures/powerup_enable_high.rst).
+vcomb comb 0 pwl(0 0 1 0)
+rcomb comb 0 1meg
+
 * ELECTRODES
 * +50 mV of drift on inp from 2 to 7 us, settled through the electrode before enable at 25 us
 vdrift dp 0 pwl(0 0 2u 0 7u 50m)
@@ -47,6 +55,12 @@ xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
 .control
 * Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
 * then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
+let points = vector(2*100)
+let index = floor(points/2)
+let odd = points - 2*index
+let half = index/2 - floor(index/2)
+let comb = (1-odd)*(25.002u + index*2n) + odd*1m*half
+alter @vcomb[pwl] = comb
 stop when time > 380u
 run
 option reltol=1e-3

@@ -13,6 +13,14 @@ xdrv_enable enable vbench vbench 0 sg13g2_buf_2
 .include $ROOT/benches/chop.sp
 xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 
+* BREAKPOINT COMB
+* The supply detector turns the header on partway up the ramp, away from any source edge, and
+* from a step of tens of ns ngspice found no solution for the kit flip-flops waking on the cut
+* rail. A comb of breakpoints every 2 ns from 3 to 10 us, set in the control block, keeps the
+* steps short there (doc/failures/powerup_enable_high.rst).
+vcomb comb 0 pwl(0 0 1 0)
+rcomb comb 0 1meg
+
 * DOMAIN
 xpower vdd 0 enable chop bias_en rst ready vdd_seq seq_chop seq_enable seq_bias_en seq_rst
 + seq_ready seqpower
@@ -31,6 +39,12 @@ bhalf half 0 v=v(vdd)/2
 .tran 1n 0.4m 0 200n
 
 .control
+let points = vector(2*3500)
+let index = floor(points/2)
+let odd = points - 2*index
+let half = index/2 - floor(index/2)
+let comb = (1-odd)*(3u + index*2n) + odd*1m*half
+alter @vcomb[pwl] = comb
 run
 
 * A failed measure leaves these values, and the check below rejects them.

@@ -22,6 +22,16 @@ xdrv_enable enable enabler vbench 0 sg13g2_buf_2
 .include $ROOT/benches/chop.sp
 xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 
+* BREAKPOINT COMB
+* Once enable is high the supply detector turns the header on some tens of ns later, away from
+* any source edge, and from a step of that size ngspice found no solution for the kit
+* flip-flops waking on the cut rail. A comb of breakpoints every 2 ns, set in the control
+* block, keeps the steps short there (doc/failures/powerup_enable_high.rst).
+vcomb1 comb1 0 pwl(0 0 1 0)
+rcomb1 comb1 0 1meg
+vcomb2 comb2 0 pwl(0 0 1 0)
+rcomb2 comb2 0 1meg
+
 * DOMAIN
 xpower vdd 0 enable chop bias_en rst ready vdd_seq seq_chop seq_enable seq_bias_en seq_rst
 + seq_ready seqpower
@@ -34,18 +44,39 @@ crst rst 0 30f
 cready ready 0 50f
 rready ready 0 1g
 
-.save v(enable) v(ready) v(rst) v(vdd_seq)
+* half of the supply, the threshold of every crossing below
+bhalf half 0 v=v(vdd)/2
+
+.save v(enable) v(ready) v(rst) v(vdd_seq) v(vdd) v(half)
 .tran 1n 0.78m 0 200n
 
+.control
+let points = vector(2*100)
+let index = floor(points/2)
+let odd = points - 2*index
+let half = index/2 - floor(index/2)
+let comb = (1-odd)*(20.002u + index*2n) + odd*1m*half
+alter @vcomb1[pwl] = comb
+let comb = (1-odd)*(402.002u + index*2n) + odd*1m*half
+alter @vcomb2[pwl] = comb
+run
+
 * ready rises on the 18th rising chop edge after each enable: 370 us and 750 us
-.meas tran enable1 when v(enable)={vdd/2} rise=1
-.meas tran ready1 when v(ready)={vdd/2} rise=1
-.meas tran enable2 when v(enable)={vdd/2} rise=2
-.meas tran ready2 when v(ready)={vdd/2} rise=2
-.meas tran asleep when v(ready)={vdd/2} fall=1
-.meas tran rail_min min v(vdd_seq) from=40u to=390u
-.meas tran ready_us param='(ready1-enable1)*1e6'
-.meas tran restart_us param='(ready2-enable2)*1e6'
-.meas tran drop_ns param='(asleep-400u)*1e9'
-.meas tran rail_droop_mv param='(vdd-rail_min)*1e3'
+* from 2 us, once the supply ramp is over and the threshold has left zero
+meas tran enable1 when v(enable)=v(half) rise=1 from=2u
+meas tran ready1 when v(ready)=v(half) rise=1 from=2u
+meas tran enable2 when v(enable)=v(half) rise=2 from=2u
+meas tran ready2 when v(ready)=v(half) rise=2 from=2u
+meas tran asleep when v(ready)=v(half) fall=1 from=2u
+meas tran rail_min min v(vdd_seq) from=40u to=390u
+meas tran supply max v(vdd) from=40u to=390u
+let ready_us = (ready1 - enable1)*1e6
+let restart_us = (ready2 - enable2)*1e6
+let drop_ns = (asleep - 400u)*1e9
+let rail_droop_mv = (supply - rail_min)*1e3
+echo "ready_us = $&ready_us"
+echo "restart_us = $&restart_us"
+echo "drop_ns = $&drop_ns"
+echo "rail_droop_mv = $&rail_droop_mv"
+.endc
 .end

@@ -3,12 +3,37 @@
 
 * ENABLE INVERTER
 xenb_n enb enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep, short NMOS leaks least
-xenb_p enb enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the header and clamp gates
+xenb_p enb enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the awake gate
+
+* SUPPLY DETECTOR
+* supply_low stays high until vdd passes |Vtp| + Vtn of two long devices, 0.57 to 0.89 V over the
+* corners. Its loads are resistors, since a MOS load with its gate on vdd scales with the same
+* exponential as the sensed device in weak inversion and leaves no supply threshold.
+xsense supply_sense supply_sense vdd vdd sg13_lv_pmos w=0.3u l=10u $ long, |Vt| near 0.36 V
+xrsense supply_sense sense_foot vss rhigh w=0.5u l=41.62u b=47 $ 6 MOhm, 0.1 uA at 1.2 V
+xsense_sw sense_foot enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, no current asleep
+xrlevel vdd supply_low vss rhigh w=0.5u l=41.62u b=47 $ 6 MOhm; more lags a 10 us ramp through its own capacitance
+xcompare supply_low supply_sense compare_foot vss sg13_lv_nmos w=0.8u l=10u $ long, Vt near 0.2 V; wide enough to pull down the 6 MOhm
+xcompare_sw compare_foot enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, as xsense_sw
+xhyst supply_sense supply_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, 70 to 140 mV of hysteresis
+* Schmitt trigger, so that the header turns on in one sharp edge even on a slow supply ramp
+xgood_p1 good_p supply_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ off asleep
+xgood_p2 supply_good supply_low good_p vdd sg13_lv_pmos w=0.6u l=0.13u $ off asleep
+xgood_n1 good_n supply_low vss vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xgood_n2 supply_good supply_low good_n vss sg13_lv_nmos w=0.3u l=0.13u $ on asleep
+xgood_fp good_p supply_good vss vdd sg13_lv_pmos w=0.3u l=0.13u $ feedback, sets the hysteresis
+xgood_fn good_n supply_good vdd vss sg13_lv_nmos w=0.3u l=0.13u $ feedback, sets the hysteresis
 
 * HEADER AND CLAMP
+* The cut rail stays at vss until enable is high and the supply is up, so the flip-flops never
+* leave reset on a low supply, whether enable rises before the supply or after it.
+xcut_p1 cut enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xcut_p2 cut supply_good vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on asleep
+xcut_n1 cut enable cut_mid vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
+xcut_n2 cut_mid supply_good vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep
 * L = 0.5u, since an off PMOS at L = 0.13u leaks 2.5 nA/um at fast_1p32V_70C against 0.14 nA/um
-xheader vdd_seq enb vdd vdd sg13_lv_pmos w=4u l=0.5u $ 2.1 kOhm at slow_1p08V_0C, 0.6 nA off at fast_1p32V_70C
-xclamp vdd_seq enb vss vss sg13_lv_nmos w=0.15u l=2u $ holds the cut rail at vss asleep; weak, so the rail falls over microseconds
+xheader vdd_seq cut vdd vdd sg13_lv_pmos w=4u l=0.5u $ 2.1 kOhm at slow_1p08V_0C, 0.6 nA off at fast_1p32V_70C
+xclamp vdd_seq cut vss vss sg13_lv_nmos w=0.15u l=2u $ holds the cut rail at vss asleep; weak, so the rail falls over microseconds
 * PMOS capacitors: a thin-oxide NMOS of the same area leaks nine times more through its gate
 xdecap1 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ 0.25 pF each, carries a clock edge
 xdecap2 vdd_seq vss vdd_seq vdd_seq sg13_lv_pmos w=4u l=4u $ as xdecap1
