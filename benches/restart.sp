@@ -25,7 +25,7 @@ xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 * BREAKPOINT COMB
 * Once enable is high the supply detector turns the header on some tens of ns later, away from
 * any source edge, and from a step of that size ngspice found no solution for the kit
-* flip-flops waking on the cut rail. A comb of breakpoints every 2 ns, set in the control
+* flip-flops waking on the cut rail. A comb of breakpoints every 1 ns, set in the control
 * block, keeps the steps short there (doc/failures/powerup_enable_high.rst).
 vcomb1 comb1 0 pwl(0 0 1 0)
 rcomb1 comb1 0 1meg
@@ -51,13 +51,13 @@ bhalf half 0 v=v(vdd)/2
 .tran 1n 0.78m 0 200n
 
 .control
-let points = vector(2*100)
+let points = vector(2*200)
 let index = floor(points/2)
 let odd = points - 2*index
 let half = index/2 - floor(index/2)
-let comb = (1-odd)*(20.002u + index*2n) + odd*1m*half
+let comb = (1-odd)*(20.002u + index*1n) + odd*1m*half
 alter @vcomb1[pwl] = comb
-let comb = (1-odd)*(402.002u + index*2n) + odd*1m*half
+let comb = (1-odd)*(402.002u + index*1n) + odd*1m*half
 alter @vcomb2[pwl] = comb
 run
 

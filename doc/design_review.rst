@@ -307,7 +307,9 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
        the sequencer go at any supply (0.27 to 0.41 V); at slow_1p08V_0C ngspice stops in the
        flip-flops as their rail ramps.
      - serious
-     - Not fixed after three recorded attempts (``doc/failures/powerup_enable_high.rst``): a
-       resistor-loaded detector meets the release window on its own, but every version that
-       keeps the flip-flops' rail down until the supply is good stopped the restart bench.
-     - own rows powerup_ready and powerup_release, unmet and listed in ``signoff/pending``
+     - Fixed on the third attempt (``doc/failures/powerup_enable_high.rst``). A detector of
+       |Vtp| + Vtn with rhigh loads and a Schmitt trigger holds the header off, and so the
+       cut rail at vss, until enable is high and the supply is up; it releases at 0.67 to
+       0.92 V on a 10 us ramp. The decks carry a comb of breakpoints where the detector turns
+       the header on, since ngspice found no solution there from a long step.
+     - own rows powerup_ready and powerup_release at every corner; restart rows; powerdown

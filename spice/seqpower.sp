@@ -6,8 +6,8 @@ xenb_n enb enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ off asleep, short NMOS l
 xenb_p enb enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the awake gate
 
 * SUPPLY DETECTOR
-* supply_low stays high until vdd passes |Vtp| + Vtn of two long devices, 0.57 to 0.89 V over the
-* corners. Its loads are resistors, since a MOS load with its gate on vdd scales with the same
+* supply_low stays high until vdd passes |Vtp| + Vtn of two long devices, about 0.6 to 0.9 V over
+* the corners. Its loads are resistors, since a MOS load with its gate on vdd scales with the same
 * exponential as the sensed device in weak inversion and leaves no supply threshold.
 xsense supply_sense supply_sense vdd vdd sg13_lv_pmos w=0.3u l=10u $ long, |Vt| near 0.36 V
 xrsense supply_sense sense_foot vss rhigh w=0.5u l=41.62u b=47 $ 6 MOhm, 0.1 uA at 1.2 V
@@ -15,7 +15,7 @@ xsense_sw sense_foot enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, no cu
 xrlevel vdd supply_low vss rhigh w=0.5u l=41.62u b=47 $ 6 MOhm; more lags a 10 us ramp through its own capacitance
 xcompare supply_low supply_sense compare_foot vss sg13_lv_nmos w=0.8u l=10u $ long, Vt near 0.2 V; wide enough to pull down the 6 MOhm
 xcompare_sw compare_foot enable vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, as xsense_sw
-xhyst supply_sense supply_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, 70 to 140 mV of hysteresis
+xhyst supply_sense supply_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak positive feedback, for hysteresis
 * Schmitt trigger, so that the header turns on in one sharp edge even on a slow supply ramp
 xgood_p1 good_p supply_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ off asleep
 xgood_p2 supply_good supply_low good_p vdd sg13_lv_pmos w=0.6u l=0.13u $ off asleep

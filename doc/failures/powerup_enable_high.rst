@@ -4,16 +4,16 @@ Power-up with enable already high
 Nothing in the specification holds enable low while the supply comes up. The powerup bench
 ramps the supply from zero in 10 us with enable from a kit buffer whose input and supply ramp
 with vdd, and counts the rising chop edges from the release of the sequencer's reset to ready.
-Its rows are ``powerup_ready`` (18 edges) and ``powerup_release`` (the supply at the release,
-0.5 to 0.95 V). Both stay unmet and listed in ``signoff/pending``.
+Its own rows are ``powerup_ready`` (18 edges) and ``powerup_release`` (the supply at the
+release, 0.5 to 0.95 V).
 
 The fault
 ---------
 
-The reset hold in ``spice/seqpower.sp`` compares the cut rail with vdd. With enable low at
+The reset hold in ``spice/seqpower.sp`` compared the cut rail with vdd. With enable low at
 power-up the header is off and the rail stays at vss until enable rises, so the hold works.
-With enable high both rails ramp together, so the hold lets go at any supply. The bench as
-built (``signoff sim`` of 2026-12-25, schematic) gives:
+With enable high both rails ramp together, so the hold let go at any supply. The bench on the
+old circuit (``signoff sim`` of 2026-12-25, schematic) gave:
 
 ================  ===================  ============
 corner            release at (V)       ready edges
@@ -24,8 +24,8 @@ slow_1p08V_70C    0.409                18
 fast_1p32V_70C    0.269                18
 ================  ===================  ============
 
-At slow_1p08V_0C ngspice stops with "timestep too small" in the sequencer's kit flip-flops,
-held in reset while their rail ramps through 0.3 to 0.5 V. The message names the enable
+At slow_1p08V_0C ngspice stopped with "timestep too small" in the sequencer's kit flip-flops,
+held in reset while their rail ramped through 0.3 to 0.5 V. The message names the enable
 buffer, which is only the first node in netlist order.
 
 Attempt 1: MOS-only detectors
@@ -57,45 +57,54 @@ slow_1p08V_70C    0.821            0.746            0.27
 fast_1p32V_70C    0.646            0.573            0.56
 ================  ===============  ===============  ===============
 
-An earlier sizing (12 MOhm loads) had 70 to 140 mV of hysteresis and settled in 42 to 64 ns
-once enable rose with the supply up; those two checks were not repeated on the final sizes,
-and the 12 MOhm load lagged a 10 us ramp through its own capacitance enough to release at
-0.42 V. Its output was put into the NOR that makes ``awake``, beside enable and the rail detector.
-The restart bench ran at typ_1p20V_27C and slow_1p08V_0C (350 and 348 us, as before), but the
-powerup bench still stopped at 4.32 us (slow_1p08V_0C) and 6.36 us (typ_1p20V_27C): the
-header follows enable, so the flip-flops still ramp with the supply while they are held in
-reset, which is where ngspice stops.
+An earlier sizing (12 MOhm loads) lagged a 10 us ramp through the resistors' own capacitance
+enough to release at 0.42 V. Put into the NOR that makes ``awake``, the detector kept the
+restart rows, but the powerup bench still stopped at 4.32 us (slow_1p08V_0C) and 6.36 us
+(typ_1p20V_27C): the header followed enable, so the flip-flops still ramped with the supply
+while held in reset.
 
 Attempt 3: the detector holds the cut rail down
 -----------------------------------------------
 
-The same detector, with the header and the clamp gated by NAND(enable, supply good) instead
-of by enable alone, so that the cut rail stays at vss until the supply has passed the
-threshold and then comes up in one step. Tried with a plain inverter after the detector, with
-a Schmitt trigger there, with a capacitor on the detector's output, and with rppd in place of
-rhigh. Every version stopped the restart bench, which ran before the change, 2.5 to 47 ns after
-its first enable edge at typ_1p20V_27C and slow_1p08V_0C (and after the second edge at
-slow_1p08V_70C and fast_1p32V_70C), with the same stop at a maximum step of 190 ns as at
-200 ns, so the stop is not a chance of the time grid. The powerup bench stopped at the release
-(6.4 us at typ_1p20V_27C, 8.4 us at slow_1p08V_0C). The powerdown bench gave 33.8 nA at
-fast_1p32V_70C with it, against 31.3 nA.
+The same detector, followed by a Schmitt trigger, gates the header and the clamp through
+NAND(enable, supply good), so that the cut rail stays at vss until the supply has passed the
+threshold and then comes up in one step. As first built it stopped the restart bench 2.5 to
+47 ns after its enable edges and the powerup bench at the release. Runs of the restart bench
+to 20.2 us with the waveforms saved narrowed that down:
 
-Where it stands
----------------
+- ngspice stops as the detector's output starts to rise, 25 ns after the enable edge at
+  typ_1p20V_27C, with the header still off;
+- with that output driving only a dummy inverter, or with the sequencer's instance taken out,
+  the run goes through;
+- a slower pull-down of the header gate, a buffer chain, no decoupling on the cut rail, trtol
+  1, rshunt, gmin and itl4 each still stopped at the same time, while a maximum step of 1 ns
+  ran through.
 
-The circuit is left as it was, since every version that holds the flip-flops' rail down broke
-the restart rows, which hold today. Runs of the restart bench to 20.2 us at typ_1p20V_27C with
-the waveforms saved narrowed the stop down:
+So ngspice found no solution for the kit flip-flops waking on the cut rail when it came to
+that moment from a step of tens of ns, as it does when the header turns on at an enable edge,
+where the source's breakpoints keep the steps short. The fix is in the benches: the function
+and restart decks carry a comb of breakpoints every 1 ns over the 200 ns after each enable
+edge, and the powerup deck one every 2 ns over 3 to 10 us of its ramp (a 0.5 mV triangle into
+1 MOhm on a node of its own, set from the control block). With a comb of 2 ns the function
+deck still stopped at slow_1p08V_0C, 61 ns after its enable edge; at 1 ns and at 0.5 ns it ran
+through that edge. The restart deck's measures moved into its control block, where the comb
+is set.
 
-- The detector trips 25 ns after the enable edge, and ngspice stops as its output starts to
-  rise, with the header still off and the cut rail still at vss.
-- With the detector's output driving only a dummy inverter (the header on enable alone) the
-  run goes through, and so it does with the sequencer's instance taken out of the deck.
-- A slower pull-down of the header gate, a buffer chain in front of the header, the clamp on
-  enable alone, no decoupling on the cut rail, and trtol 1 in place of 7 each still stopped at
-  the same time.
+Result
+------
 
-So the stop comes from the kit flip-flops powering up from a rail at vss, all their nodes at
-zero, away from a source edge; the same power-up at the enable edge, where the source's
-breakpoints keep the steps short, runs. A soft start of the cut rail, or a rail that is never
-left fully discharged, is the next thing to try.
+``signoff sim`` runs of 2026-12-25, schematic:
+
+================  ==============  ============  ================  ==================
+corner            release (V)     ready edges   restart (us)      function gain (dB)
+================  ==============  ============  ================  ==================
+typ_1p20V_27C     0.803           18            350, 348          FUNCTYP
+slow_1p08V_0C     0.915           18            350, 348          FUNCSSC
+slow_1p08V_70C    0.849           18            350, 348          FUNCSSH
+fast_1p32V_70C    0.667           18            350, 348          FUNCFFH
+================  ==============  ============  ================  ==================
+
+The powerdown bench reads 33.8 nA at fast_1p32V_70C against 31.3 nA before, the detector's
+leakage. The detector draws 0.24 to 0.56 uA while enabled (attempt 2's scratch runs). The
+release at slow_1p08V_0C, 0.915 V on the 10 us ramp, is the closest to its limit; on a slow
+ramp it releases about 70 mV lower.

@@ -53,7 +53,10 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
   cleared, the loop is open in reset, the summing nodes start from vcmb at release rather than
   from a captured offset, and the CMFB reference is not loaded.
 - The sequencer sits behind a PMOS header in its own power domain, with always-on holds on
-  bias_en, rst and ready, so the channel asleep draws tens of nA.
+  bias_en, rst and ready, so the channel asleep draws tens of nA. A supply detector (a long
+  PMOS diode and a long NMOS comparator on 6 MOhm rhigh loads, then a Schmitt trigger) keeps
+  the header off until the supply has passed |Vtp| + Vtn, so the flip-flops leave reset on a
+  good supply even when enable is high from power-up.
 
 ### Operating point per corner
 
@@ -183,6 +186,11 @@ count this divider, and a small electrode loses far more.
   summing node on a divider and captured the input pair's offset at release: a settled change
   of 100.3 mV in one of ten mismatch samples, against 0.42 to 3.50 mV with the present reset
   (`doc/startup_mismatch.rst`, `doc/failures/reset_captured_offset.rst`).
+- The sequencer has its own power domain with a supply detector, which the specification does
+  not ask for. Without the header its kit cells leaked about 190 nA at fast_1p32V_70C against
+  the 200 nA power-down limit (`doc/failures/powerdown_sequencer.rst`), and without the
+  detector the sequencer left reset at 0.27 to 0.41 V when enable was high from power-up
+  (`doc/failures/powerup_enable_high.rst`).
 - A 0.4u/0.2u PMOS with its gate on vss sits on each summing node and draws gate current out
   against the input pair's gate current in. At fast_1p32V_70C about 6.5 pA flows into each node
   and the device draws about 4 pA of it back, leaving 2.5 pA net (noise bench of the run above:
@@ -222,9 +230,12 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
 - The plan's reset (a switch across each Cf and one from each summing node to vcm) captured the
   input pair's offset at release (section Modes and sequence). Each plate of Cf now goes to
   vcmb through its own switch.
-- With enable high from power-up the sequencer leaves reset at 0.27 to 0.41 V, and no version
-  of an absolute supply detector tried so far lets the kit flip-flops' rail come up in a way
-  that ngspice follows at every corner (`doc/failures/powerup_enable_high.rst`).
+- The plan's reset hold compared the sequencer's cut rail with vdd, which let the sequencer go
+  at 0.27 to 0.41 V with enable high from power-up (section Modes and sequence). An absolute
+  supply detector now holds the cut rail at vss until the supply is up, and the macro and
+  domain decks carry a comb of breakpoints where it turns the header on, since ngspice found
+  no solution for the kit flip-flops waking there from a long step
+  (`doc/failures/powerup_enable_high.rst`).
 
 ## Use
 
