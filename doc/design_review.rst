@@ -211,7 +211,8 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
        chop periods; passband and cmrr in one multi-tone transient each; only read nodes saved;
        gain, passband and cmrr at reltol 2e-3 (``doc/failures/solver_stops.rst``). Four CI runs
        of that work used 196.4 to 220.4 CPU minutes; with the startup and power decks folded
-       into the function run (R28), the CI run of 2026-12-25 named in the README used 130.2.
+       into the function run (R28), the CI run of 2026-12-25 named in the README used 151.5, the
+       supply detector's decks included (R33).
      - ``.ci/run`` prints the run's CPU total; README gives the figure of the CI run
    * - R24
      - The schematic carried no wire loads, so Cg, the summing nodes and the phase lines were
@@ -308,8 +309,8 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
        flip-flops as their rail ramps.
      - serious
      - Fixed on the third attempt (``doc/failures/powerup_enable_high.rst``). A detector of
-       |Vtp| + Vtn with rhigh loads and a Schmitt trigger holds the header off, and so the
-       cut rail at vss, until enable is high and the supply is up; it releases at 0.67 to
-       0.92 V on a 10 us ramp. The decks carry a comb of breakpoints where the detector turns
+       the NMOS and PMOS thresholds in series, with rhigh loads and a Schmitt trigger, holds the
+       header off, and so the cut rail at vss, until enable is high and the supply is up; it
+       releases at 0.67 to 0.92 V on a 10 us ramp. The decks carry a comb of breakpoints where the detector turns
        the header on, since ngspice found no solution there from a long step.
      - own rows powerup_ready and powerup_release at every corner; restart rows; powerdown

@@ -98,10 +98,10 @@ Result
 ================  ==============  ============  ================  ==================
 corner            release (V)     ready edges   restart (us)      function gain (dB)
 ================  ==============  ============  ================  ==================
-typ_1p20V_27C     0.803           18            350, 348          FUNCTYP
-slow_1p08V_0C     0.915           18            350, 348          FUNCSSC
-slow_1p08V_70C    0.849           18            350, 348          FUNCSSH
-fast_1p32V_70C    0.667           18            350, 348          FUNCFFH
+typ_1p20V_27C     0.803           18            350, 348          39.904
+slow_1p08V_0C     0.915           18            350, 348          39.882
+slow_1p08V_70C    0.849           18            350, 348          39.861
+fast_1p32V_70C    0.667           18            350, 348          39.881
 ================  ==============  ============  ================  ==================
 
 The powerdown bench reads 33.8 nA at fast_1p32V_70C against 31.3 nA before, the detector's

@@ -84,16 +84,19 @@ the design review table in `doc/design_review.rst`.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet), from one `.ci/run` on a fresh
-clone of commit 1444eca on 2026-12-25 with an empty HOME, that is `signoff run
+clone of commit aedc232 on 2026-12-25 with an empty HOME, that is `signoff run
 signoff/sibchopamp.toml` with the limits locked for sibchopamp. Its last line was SIGNOFF OPEN:
-every item that failed is on the list in `signoff/pending`. The run used 130.2 CPU minutes
-(7792 s user, 22 s system) and took 17.8 minutes on 8 cores, the planted fault included,
+every item that failed is on the list in `signoff/pending`. The run used 151.5 CPU minutes
+(9065 s user, 25 s system) and took 20.1 minutes on 8 cores, the planted fault included,
 against a budget of 160 before the core is drawn. The longest single run was the function
-deck at slow_1p08V_0C, 12.8 minutes. The runs' own times (from each run folder's files) were:
-function 48.2 minutes for four corners, cmrr 20.4 for ten samples, ripple 13.0 for thirty,
-settle 9.9 for three, noise 8.9, passband 6.7, gain 6.4, restart 5.8, loops 3.9, powerup 2.1,
-and 3.4 for bias_start, clkgen, low_corner and powerdown together; the planted fault's four
-clkgen runs took 23 s.
+deck at slow_1p08V_0C, 14.9 minutes. The runs' own times (from each run folder's files) were:
+function 57.1 minutes for four corners, cmrr 22.3 for ten samples, ripple 13.5 for thirty,
+settle 10.5 for three, noise 9.3, powerup 8.7, gain 7.0, restart 6.9, passband 6.8, loops 4.1,
+and 3.8 for bias_start, clkgen, low_corner and powerdown together; the planted fault's four
+clkgen runs took 18 s. An earlier `.ci/run` of the same day, on commit 1444eca before the
+supply detector and the breakpoint combs, used 130.2 CPU minutes with the function deck at
+48.2 and the powerup deck at 2.1; the detector's decks run longer, and the other benches took
+1 to 9% longer in the later run, which is within this machine's drift.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
@@ -104,11 +107,11 @@ clkgen runs took 23 s.
 | ripple, 30 samples | at most 400 mVpp | 259.1 mVpp | typ_1p20V_27C sample 2 | met |
 | ready (function run) | at most 500 us | 345 us | every corner | met |
 | settled (function run, tone taken out) | at most 100 mV | 0.042 to 0.231 mV | fast_1p32V_70C | met |
-| active_power (function run) | at most 50 uW | 31.4 uW | typ_1p20V_27C | met |
-| powerdown_current | at most 200 nA | 31.3 nA | fast_1p32V_70C | met |
+| active_power (function run) | at most 50 uW | 31.9 uW | typ_1p20V_27C | met |
+| powerdown_current | at most 200 nA | 33.8 nA | fast_1p32V_70C | met |
 | cmrr, 10 samples (stretch) | at least 60 dB | 77.9 to 108.2 dB | typ_1p20V_27C sample 2 | met |
-| function_typical | 39.5 to 40.5 dB | 39.903 dB | typ_1p20V_27C | met |
-| function_corners | 39.5 to 40.5 dB | 39.860 to 39.903 dB | slow_1p08V_70C | met |
+| function_typical | 39.5 to 40.5 dB | 39.904 dB | typ_1p20V_27C | met |
+| function_corners | 39.5 to 40.5 dB | 39.861 to 39.904 dB | slow_1p08V_70C | met |
 | main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
 | fc_cmfb_pm | at least 45 deg | 131.9 to 148.3 deg | fast_1p32V_70C | met |
 | out_cmfb_pm | at least 45 deg | 104.7 to 109.9 deg | fast_1p32V_70C | met |
@@ -119,8 +122,8 @@ clkgen runs took 23 s.
 | clkgen output edges after input edges | at least 50 ns | 102.6 ns | fast_1p32V_70C | met |
 | clkgen skew of each phase and its complement | at most 2 ns | 0.4 ns | slow_1p08V_0C | met |
 | restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | every corner | met |
-| powerup_ready (enable high from power-up) | 18 edges | 18 at three corners; no figure at slow_1p08V_0C, where ngspice stops | slow_1p08V_0C | unmet (`doc/failures/powerup_enable_high.rst`) |
-| powerup_release | 0.5 to 0.95 V | 0.269 to 0.409 V at three corners; no figure at slow_1p08V_0C | fast_1p32V_70C | unmet, as above |
+| powerup_ready (enable high from power-up) | 18 edges | 18 | every corner | met |
+| powerup_release | 0.5 to 0.95 V | 0.667 to 0.915 V | slow_1p08V_0C | met |
 | tail_margin | at least 50 mV | 55.8 to 104.9 mV | slow_1p08V_0C | met |
 | settled_channel, 3 samples | at most 100 mV | 0.071 to 1.98 mV | typ_1p20V_27C sample 3 | met |
 | model_gain | at most 0.3 dB | not built | | open |
@@ -129,8 +132,10 @@ clkgen runs took 23 s.
 
 The function run wakes the whole macro from a supply ramp, with the electrode drifted by +50 mV
 while asleep, and gives the gain, ready, the settled change and the active power. Ready rose on
-the 18th rising chop edge after enable at every corner, and the gain equals that of the shorter
-deck it replaced (39.903 dB at typ_1p20V_27C, 39.860 dB at slow_1p08V_70C). The settled change
+the 18th rising chop edge after enable at every corner, and the gain is within 0.001 dB of the
+shorter deck it replaced (39.903 and 39.860 dB at typ_1p20V_27C and slow_1p08V_70C then, 39.904
+and 39.861 dB now). Active power rose by 0.42 uW and power-down current by 2.6 nA with the
+supply detector. The settled change
 takes the 1 kHz tone, fitted to the chop-period averages from ready to 2 ms after enable, out
 of the record before the two period averages are compared; with the tone left in the same
 record reads 3.3 to 3.9 mV.
@@ -219,11 +224,14 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
   about 0.8 V in the plan (section Common mode and headroom).
 - The function deck runs with its tolerances loosened after ready (reltol 1e-3 from 380 us),
   where the plan expected that to stop a deck of the whole macro (section Verification).
-- The sign-off run used 130.2 CPU minutes, against the plan's estimate of about 140 before the
-  core is drawn (section Verification). The function deck took 11.0 to 12.8 minutes a corner
-  against about 14.5, the new settle row 3.3 to 3.4 minutes a sample, and the loops bench
-  about 1 minute a corner with the two bias loops. The machine's speed drifts with its host's
-  load by about 20% (`doc/failures/solver_stops.rst`).
+- The sign-off run used 151.5 CPU minutes, against the plan's estimate of about 140 before the
+  core is drawn (section Verification), with the powerup deck (8.7 minutes) that the plan does
+  not count. The function deck took 13.7 to 14.9 minutes a corner against about 14.5 (11.0 to
+  12.8 before the supply detector), the new settle row 3.4 to 3.6 minutes a sample, and the
+  loops bench about 1 minute a corner with the two bias loops. That leaves about 50 CPU minutes
+  under 200 for the extracted core, the model, the logic, the flow and three more faults, where
+  the plan expects about 30 to be needed. The machine's speed drifts with its host's load by
+  about 20% (`doc/failures/solver_stops.rst`).
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
   Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
