@@ -48,7 +48,7 @@ function: all
 
 # Each block's shortest bench at corners that cross the locked ones.
 crossings: all
-	signoff sim signoff/extra/crossings.toml bias_start clkgen low_corner loops restart gain \
+	signoff sim signoff/extra/crossings.toml bias_start clkgen low_corner loops restart powerup gain \
 	  -j $(or $(JOBS),4) --out build/signoff/crossings
 
 # The channel settling bench in 10 mismatch samples at typical.

@@ -91,3 +91,32 @@ from the figures:
 
 Not run in the crossings: the macro decks (startup, function, power), passband, ripple, noise
 and cmrr, whose blocks are all covered above by a shorter bench.
+
+Second run
+----------
+
+``make crossings JOBS=8`` was run again on 2026-12-25, schematic, after the bias block's loop
+ports, the supply detector in seqpower and the breakpoint combs came in, with the powerup bench
+added to the target.
+
+- bias_start, clkgen, low_corner, gain and restart give the figures above to within their
+  last digit (gain 39.90, 39.84, 39.93 and 39.83 dB; restart 350 and 348 us in every case).
+- loops gave main, output CMFB and folded-cascode margins of 100.4 to 101.5, 106.1 to 111.0
+  and 135.2 to 171.9 deg, vcmb_pm of 73.5 to 78.4 deg and vpr_pm of 74.7 to 78.4 deg in
+  three cases. At ff_wcs_1p32V_70C it found no operating point ("Transient op failed"), where
+  the first run had solved; the operating point of the loops bench with the bias loops broken
+  at the new ports has not been made to solve there yet.
+- powerup released the sequencer at 0.940 V (ss_1p08V_0C), 0.608 V (ff_1p08V_70C) and
+  0.977 V (ss_bcs_1p08V_0C), with ready on the 18th edge each time. The last is above the own
+  row's 0.95 V: slow devices with low resistors raise both thresholds of the detector, and it
+  then releases 100 mV under the lowest supply.
+- powerup at ff_wcs_1p32V_70C stopped with "timestep too small" at 2.07 us. With its
+  waveforms saved (the same deck with the breakpoint comb from 0.5 us, so that it ran), the
+  detector's output is not yet defined below about 0.35 V of supply there: supply_low lags
+  the ramp through 6 MOhm and the resistor's own capacitance, the header conducts, and the cut
+  rail rises to 0.31 V at 2.45 us before the detector turns it off again at 2.9 us. The
+  sequencer is released properly later, at 0.588 V, with ready on the 18th edge. At the locked
+  fast_1p32V_70C, with low resistors, the cut rail stays under 2 mV until the release.
+
+These three cases are listed in ``signoff/pending`` (crossing_loops_ff_wcs,
+crossing_powerup_ff_wcs, crossing_powerup_ss_bcs).

@@ -204,8 +204,12 @@ count this divider, and a small electrode loses far more.
 
 ### Runs outside CI
 
-- `make crossings`: each block's shortest bench at four corners that cross the locked ones;
-  every figure met (`doc/crossings.rst`, runs of 2026-12-24).
+- `make crossings`: each block's shortest bench at four corners that cross the locked ones
+  (`doc/crossings.rst`). Every figure met in the first run (2026-12-24). In the second run
+  (2026-12-25), after the bias block's loop ports and the supply detector, three cases miss and
+  are listed in `signoff/pending`: loops finds no operating point at ff_wcs_1p32V_70C, the
+  detector releases at 0.977 V at ss_bcs_1p08V_0C, and at ff_wcs_1p32V_70C it lets the cut rail
+  rise to 0.31 V while the supply is under 0.35 V, where ngspice stops.
 - `make settle-mismatch`: the channel settling bench in 10 mismatch samples at typ_1p20V_27C,
   0.026 to 2.06 mV in nine samples; sample 10 stopped in the bench's supply ramp
   (`doc/settle_channel.rst`).
