@@ -99,8 +99,10 @@ Second run
 ports, the supply detector in seqpower and the breakpoint combs came in, with the powerup bench
 added to the target.
 
-- bias_start, clkgen, low_corner, gain and restart give the figures above to within their
-  last digit (gain 39.90, 39.84, 39.93 and 39.83 dB; restart 350 and 348 us in every case).
+- low_corner read 1.11, 3.87, 1.30 and 3.68 Hz and gain 39.90, 39.84, 39.93 and 39.83 dB in
+  the four cases (first run: 1.09, 3.86, 1.29, 3.66 Hz and 39.90, 39.84, 39.91, 39.83 dB), and
+  restart gave 350 and 348 us in every case. bias_start and clkgen ran in every case and were
+  not compared with the first run figure by figure.
 - loops gave main, output CMFB and folded-cascode margins of 100.4 to 101.5, 106.1 to 111.0
   and 135.2 to 171.9 deg, vcmb_pm of 73.5 to 78.4 deg and vpr_pm of 74.7 to 78.4 deg in
   three cases. At ff_wcs_1p32V_70C it found no operating point ("Transient op failed"), where
