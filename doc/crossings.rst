@@ -37,14 +37,14 @@ Block: clkgen (clkgen bench). Own rows: dead times at least 20 ns, output delay 
 skew at most 2 ns. The clock generator has no passives, so ss_bcs_1p08V_0C repeats
 ss_1p08V_0C.
 
-=================  ============  =============  ==============  ========  ===========
-case               dead in (ns)  dead out (ns)  out delay (ns)  skew (ns) asleep (nA)
-=================  ============  =============  ==============  ========  ===========
-ss_1p08V_0C        58.9          58.4           122.6           0.4       0.05
-ff_1p08V_70C       58.1          57.8           122.7           0.3       7.44
-ss_bcs_1p08V_0C    58.9          58.4           122.6           0.4       0.05
-ff_wcs_1p32V_70C   48.5          48.2           102.6           0.2       9.48
-=================  ============  =============  ==============  ========  ===========
+=================  ============  =============  ==============  =========  ===========
+case               dead in (ns)  dead out (ns)  out delay (ns)  skew (ns)  asleep (nA)
+=================  ============  =============  ==============  =========  ===========
+ss_1p08V_0C        58.9          58.4           122.6           0.4        0.05
+ff_1p08V_70C       58.1          57.8           122.7           0.3        7.44
+ss_bcs_1p08V_0C    58.9          58.4           122.6           0.4        0.05
+ff_wcs_1p32V_70C   48.5          48.2           102.6           0.2        9.48
+=================  ============  =============  ==============  =========  ===========
 
 Blocks: chopper, pseudores, cin_array, chopota, cmfb_fc, ota_out, cmfb_out, in the channel
 (low_corner and loops benches at the channel's own operating point, gain bench chopped). Limits:
