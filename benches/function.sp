@@ -24,9 +24,9 @@ xdrv_enable enable enabler vbench 0 sg13g2_buf_2
 xdrv_chop chop chopr vbench 0 sg13g2_buf_2
 
 * BREAKPOINT COMB
-* Once enable is high at 25 us the supply detector turns the header on some tens of ns later, away from
-* any source edge, and from a step of that size ngspice found no solution for the kit
-* flip-flops waking on the cut rail. A comb of breakpoints every 1 ns, set in the control
+* Once enable is high at 25 us the supply detector turns the header on some tens of ns later,
+* away from any source edge, and from a step of that size ngspice found no solution for the
+* kit flip-flops waking on the cut rail. A comb of breakpoints every 1 ns, set in the control
 * block, keeps the steps short there (doc/failures/powerup_enable_high.rst).
 vcomb comb 0 pwl(0 0 1 0)
 rcomb comb 0 1meg
@@ -53,14 +53,15 @@ xdut vdd 0 inp inn outp outn chop enable ready sibchopamp
 .tran 1n 2.03m 0 200n
 
 .control
-* Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
-* then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
 let points = vector(2*200)
 let index = floor(points/2)
 let odd = points - 2*index
-let half = index/2 - floor(index/2)
-let comb = (1-odd)*(25.002u + index*1n) + odd*1m*half
+let tooth = index/2 - floor(index/2)
+let comb = (1-odd)*(25.002u + index*1n) + odd*1m*tooth
 alter @vcomb[pwl] = comb
+
+* Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
+* then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
 stop when time > 380u
 run
 option reltol=1e-3

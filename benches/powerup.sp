@@ -42,8 +42,8 @@ bhalf half 0 v=v(vdd)/2
 let points = vector(2*3500)
 let index = floor(points/2)
 let odd = points - 2*index
-let half = index/2 - floor(index/2)
-let comb = (1-odd)*(3u + index*2n) + odd*1m*half
+let tooth = index/2 - floor(index/2)
+let comb = (1-odd)*(3u + index*2n) + odd*1m*tooth
 alter @vcomb[pwl] = comb
 run
 

@@ -54,10 +54,10 @@ bhalf half 0 v=v(vdd)/2
 let points = vector(2*200)
 let index = floor(points/2)
 let odd = points - 2*index
-let half = index/2 - floor(index/2)
-let comb = (1-odd)*(20.002u + index*1n) + odd*1m*half
+let tooth = index/2 - floor(index/2)
+let comb = (1-odd)*(20.002u + index*1n) + odd*1m*tooth
 alter @vcomb1[pwl] = comb
-let comb = (1-odd)*(402.002u + index*1n) + odd*1m*half
+let comb = (1-odd)*(402.002u + index*1n) + odd*1m*tooth
 alter @vcomb2[pwl] = comb
 run
 
