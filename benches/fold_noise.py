@@ -1,10 +1,14 @@
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
 from measure import read_table
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "flow"))
+from cdl_to_spice import CdlError, logical_lines  # noqa: E402
 
 BAND_HZ = (10.0, 5000.0)
 GRID_POINTS = 1000
@@ -13,6 +17,12 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 INPUT_UNITS = 100  # unit capacitors of Cin for the one of Cf
 SHARE_FIGURES = 3
+EXTRACTED = re.compile(r"x\d+")  # a device name the extractor gave
+# nets of matched halves and the name they share in a group
+HALVES = {
+    "fp": "f", "fn": "f", "fop": "fo", "fon": "fo", "gp": "g", "gn": "g",
+    "tp1": "tp", "tp2": "tp", "s2p": "s2", "s2n": "s2", "sump": "sum", "sumn": "sum",
+}
 COPY_TOLERANCE = 0.05
 COPY_FLOOR_A = 0.05e-12
 BALANCE = 0.02  # drive current left at the equilibrium, of the leakage
@@ -226,6 +236,130 @@ def device_spectra(path):
     return values[:, column["frequency"]], values[:, column["inoise_spectrum"]], output, devices
 
 
+# NETLISTS
+
+def statements(path, deck=False):
+    """Line numbers and lower-case fields of a SPICE file, continuations joined, comments gone."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if deck and lines:
+        lines[0] = ""  # a deck's first line is its title
+    text = "\n".join(line.split("$", 1)[0] for line in lines)
+    try:
+        return [(number, line.lower().split()) for number, line in logical_lines(text)]
+    except CdlError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def instance(fields, place):
+    """Nodes and subcircuit of an instance line: xname node ... subcircuit name=value ..."""
+    positional = fields
+    for index, field in enumerate(fields):
+        if "=" in field:
+            positional = fields[:index]
+            if not all(re.fullmatch(r"[^=]+=[^=]+", rest) for rest in fields[index:]):
+                raise ValueError(f"{place}: garbled parameters in {' '.join(fields)!r}")
+            break
+    if len(positional) < 3:
+        raise ValueError(f"{place}: instance {fields[0]} needs nodes and a subcircuit")
+    return positional[1:-1], positional[-1]
+
+
+def read_netlists(deck, cells):
+    """Instances at the top level and in each subcircuit of the deck and its cells."""
+    top, subcircuits = {}, {}
+    for path in (deck, cells):
+        scope, cell, control = top, None, False
+        for number, fields in statements(path, deck=path == deck):
+            place = f"{path}, line {number}"
+            card = fields[0]
+            if control:
+                control = card != ".endc"
+            elif card == ".control":
+                control = True
+            elif card == ".subckt":
+                if cell is not None:
+                    raise ValueError(f"{place}: .subckt inside subcircuit {cell}")
+                if len(fields) < 2:
+                    raise ValueError(f"{place}: .subckt without a name")
+                cell = fields[1]
+                if cell in subcircuits:
+                    raise ValueError(f"{place}: subcircuit {cell} defined twice")
+                scope = subcircuits[cell] = {}
+            elif card == ".ends":
+                if cell is None or (len(fields) > 1 and fields[1] != cell):
+                    raise ValueError(f"{place}: {' '.join(fields)} does not close an open subcircuit")
+                scope, cell = top, None
+            elif card.startswith("x"):
+                if card in scope:
+                    raise ValueError(f"{place}: instance {card} given twice")
+                scope[card] = instance(fields, place)
+        if control:
+            raise ValueError(f"{path}: .control without .endc")
+        if cell is not None:
+            raise ValueError(f"{path}: subcircuit {cell} has no .ends")
+    return top, subcircuits
+
+
+def resolve(device, top, subcircuits):
+    """Nodes and model of an instance path, followed from the deck's top level."""
+    names = device.split(".")
+    scope, where = top, "the top level of the deck"
+    for depth, name in enumerate(names):
+        if name not in scope:
+            raise ValueError(f"{device}: there is no instance {name} in {where}")
+        nodes, model = scope[name]
+        if depth == len(names) - 1:
+            return nodes, model
+        if model not in subcircuits:
+            raise ValueError(
+                f"{device}: {'.'.join(names[:depth + 1])} is a {model}, which neither netlist defines")
+        scope, where = subcircuits[model], f"subcircuit {model}"
+
+
+def role(nodes, model):
+    """Key and short name of a device's role, from its model and its nets with halves merged."""
+    nets = [HALVES.get(net, net) for net in nodes]
+    kind = model.split("_")[-1]
+    if "mos" in kind and len(nets) == 4:
+        drain, gate, source, bulk = nets
+        # an extracted finger may have its source and drain either way round
+        channel = sorted((drain, source))
+        return (model, gate, *channel, bulk), "_".join((kind, gate, *channel))
+    return (model, *nets), "_".join((kind, *nets))
+
+
+def group_names(devices, deck=None, cells=None):
+    """Group of each device: schematic names lose their last digits, extracted ones get their role."""
+    groups = {device: group_name(device) for device in devices}
+    extracted = sorted(device for device in devices
+                       if EXTRACTED.fullmatch(device.rsplit(".", 1)[-1]))
+    if not extracted:
+        return groups
+    if deck is None or cells is None:
+        raise ValueError(
+            f"{len(extracted)} extracted devices (the first {extracted[0]}) are named from "
+            "the run's netlists, and none was given")
+    top, subcircuits = read_netlists(deck, cells)
+
+    roles = {}
+    for device in extracted:
+        parent = device.rsplit(".", 1)[0] + "." if "." in device else ""
+        key, short = role(*resolve(device, top, subcircuits))
+        roles[device] = (parent, key, short)
+
+    # two roles with one short name in a cell are told apart by the full model and the bulk
+    keys = {}
+    for parent, key, short in roles.values():
+        keys.setdefault((parent, short), set()).add(key)
+    for device, (parent, key, short) in roles.items():
+        name = short if len(keys[parent, short]) == 1 else "_".join(key)
+        groups[device] = parent + name
+    return groups
+
+
 # AMPLIFIER PART
 
 def group_name(device):
@@ -261,8 +395,8 @@ def amplifier_part(path, noise_gain, fchop):
     return total, shares
 
 
-def share_report(shares, total, least=1e-4):
-    """Lines of the devices' shares, largest first, and the rest summed."""
+def share_report(shares, total, least=1e-4, rest_name="every other device"):
+    """Lines of the shares, largest first, and the rest summed."""
     lines = []
     rest = 0.0
     for device, rms in sorted(shares.items(), key=lambda item: -item[1]):
@@ -271,15 +405,15 @@ def share_report(shares, total, least=1e-4):
             lines.append(f"  {device:<32} {rms * 1e6:8.3f} uVrms {100 * fraction:6.2f}%")
         else:
             rest += rms ** 2
-    lines.append(f"  {'every other device':<32} {math.sqrt(rest) * 1e6:8.3f} uVrms "
+    lines.append(f"  {rest_name:<32} {math.sqrt(rest) * 1e6:8.3f} uVrms "
                  f"{100 * rest / total ** 2:6.2f}%")
     return lines
 
 
-def group_shares(shares):
+def group_shares(shares, names=None):
     groups = {}
     for device, rms in shares.items():
-        group = group_name(device)
+        group = names[device] if names is not None else group_name(device)
         groups[group] = groups.get(group, 0.0) + rms ** 2
     return {group: math.sqrt(power) for group, power in groups.items()}
 
@@ -396,8 +530,11 @@ def read_params(path, names=PARAMETERS):
 
 # ESTIMATE
 
-def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
-    """Figures of the noise estimate and the lines of its report."""
+def noise_figures(amp1_path, amp2_path, pseudo_path, params_path, deck=None, cells=None):
+    """Figures of the noise estimate and the lines of its report.
+
+    deck and cells are the run's netlists, read only to name extracted devices.
+    """
     params = read_params(params_path)
     for name in ("cin_f", "ctot1_f", "ctot2_f", "con_f", "fchop_hz"):
         if not params[name] > 0:
@@ -462,7 +599,7 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         "amp2_uvrms": phases[1][0] * 1e6,
         "amp_uvrms": amp * 1e6,
     }
-    groups = group_shares(shares)
+    groups = group_shares(shares, group_names(shares, deck, cells))
     for group in sorted(groups, key=lambda name: -groups[name])[:SHARE_FIGURES]:
         figures[figure_name(group)] = groups[group] * 1e6
     figures.update({
@@ -490,6 +627,8 @@ def noise_figures(amp1_path, amp2_path, pseudo_path, params_path):
         "the switched input capacitance, the leakage's shot noise and the pseudo-resistors added.",
         f"Amplifier noise by device, phase {worst + 1} (the larger), folded and input-referred:",
         *share_report(shares, amp),
+        "The same by group:",
+        *share_report(groups, amp, rest_name="every other group"),
         f"Leakage into summing nodes p and n: {leaks[0] * 1e12:.3f} and {leaks[1] * 1e12:.3f} pA net, "
         f"{gross[0] * 1e12:.3f} and {gross[1] * 1e12:.3f} pA gross",
         f"Summing nodes above their outputs at the equilibrium: {levels[0] * 1e3:.2f} and "

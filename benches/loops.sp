@@ -7,6 +7,10 @@
 * current tolerance is ngspice's default of 1 pA: at 0.1 pA phase 0 found no operating point at
 * fast_1p32V_70C once the reset switches moved off the summing nodes.
 .options reltol=1e-3 vntol=1e-2 abstol=1e-12 itl1=2000 gminfactor=2
+* A 1e15 Ohm shunt at every node, as in the noise bench: with the extracted core, phase 1 found
+* no operating point at typ_1p20V_27C without it (every node went to nan at the first step), and
+* with it both phases solved. It carries under 1 fA, against the pA that the summing nodes carry.
+.options rshunt=1e15
 
 * SUPPLY AND CONTROLS
 * kit buffers hold the pins: bias on, reset open except for the vcm buffer's reset load,
@@ -45,7 +49,7 @@ xrcp sump rst vcmb 0 sg13_lv_nmos w=1u l=0.13u
 xrcn sumn rst vcmb 0 sg13_lv_nmos w=1u l=0.13u
 xgcp sump 0 sump sump sg13_lv_pmos w=0.4u l=0.2u
 xgcn sumn 0 sumn sumn sg13_lv_pmos w=0.4u l=0.2u
-xota vdd 0 enp enb sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
+xota vdd 0 enp sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
 + vbp vbcp vbcn vcmfcl chopota
 xcmfc vdd 0 enp enb fop fon vref vbp vcmfc cmfb_fc
 xout vdd 0 enp enb s2p s2n amp_p amp_n vbp vcmol vref ota_out

@@ -67,7 +67,7 @@ xsph vdd 0 sph sph sen2 senb2 sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b clkgen
 xsbias vdd 0 sen senb svbp svbcp svbn svbcn svcm svcmb svcmb svpr svpr bias
 vssp ssump cmd dc 0 ac 1
 essn ssumn cmd ssump cmd -1
-xsota vdd 0 sen senb ssump ssumn sfop sfon ss2p ss2n sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b
+xsota vdd 0 sen ssump ssumn sfop sfon ss2p ss2n sci1 sci1b sci2 sci2b sco1 sco1b sco2 sco2b
 + svbp svbcp svbcn svcmfc chopota
 xscmfc vdd 0 sen senb sfop sfon svref svbp svcmfc cmfb_fc
 xsout vdd 0 sen senb ss2p ss2n soutp soutn svbp svcmo svref ota_out
@@ -142,7 +142,15 @@ let same_side = 0
 let vcm_level = 0
 while rounds < 24
   alter vcmd dc = $&level_t
+  let solved = 0
   op
+  * A level without an operating point voids the run, so the search stops there rather than
+  * spend minutes on the levels after it (doc/failures/noise_extracted_operating_point.rst).
+  let solved = length(v(vdd))
+  if solved = 0
+    echo "noise: no operating point at vcm plus $&level_t V, search stopped"
+    quit
+  end
   let source_t = i(vsp) + i(esn)
   let temp_c = v(tnode)
   let supply = v(vdd)

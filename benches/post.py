@@ -210,7 +210,8 @@ def cmrr(options):
 
 def noise(options):
     figures, report = noise_figures(data_path(options.amp1), data_path(options.amp2),
-                                    data_path(options.pseudo), data_path(options.params))
+                                    data_path(options.pseudo), data_path(options.params),
+                                    data_path(options.deck), data_path(options.cells))
     print("\n".join(report))
     return figures
 
@@ -361,6 +362,8 @@ def parser():
     command.add_argument("--amp2", default="amp2.raw")
     command.add_argument("--pseudo", default="pseudo.txt")
     command.add_argument("--params", default="params.txt")
+    command.add_argument("--deck", default="run.sp")
+    command.add_argument("--cells", default="cells.spice")
 
     bench("loops", loops, files=(), window=False).add_argument("--log", default="run.log")
     return top

@@ -48,13 +48,13 @@ xch vdd 0 inp inn outp outn chop ben rst channel
 .tran 1n 2.006m 0 200n
 
 .control
-* Loosen to reltol 2e-3 and trtol 5 once ready would have risen. At trtol 7, mismatch samples 2
-* and 3 stopped with "timestep too small" at 1.37 and 0.59 ms (failure note *Solver stops on
-* the settle bench*).
+* Loosen to reltol 2e-3 and trtol 4 once ready would have risen. At trtol 7, mismatch samples 2
+* and 3 stopped with "timestep too small" at 1.37 and 0.59 ms, and with the extracted core
+* sample 2 stopped at 1.39 ms at trtol 5 (failure note *Solver stops on the settle bench*).
 * tran ignores an option changed after a stop, so the run is a .tran card resumed.
 stop when time > 350u
 run
-option reltol=2e-3 trtol=5
+option reltol=2e-3 trtol=4
 delete all
 resume
 let vout = v(outp)-v(outn)

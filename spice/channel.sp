@@ -37,7 +37,7 @@ xgcp sump vss sump sump sg13_lv_pmos w=0.4u l=0.2u
 xgcn sumn vss sumn sumn sg13_lv_pmos w=0.4u l=0.2u
 
 * AMPLIFIER
-xota vdd vss en enb sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
+xota vdd vss en sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
 + vbp vbcp vbcn vcmfc chopota
 xcmfc vdd vss en enb fop fon vref vbp vcmfc cmfb_fc
 xout vdd vss en enb s2p s2n outp outn vbp vcmo vref ota_out

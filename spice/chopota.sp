@@ -1,5 +1,5 @@
 * Chopped first stage: input chopper, PMOS-input folded cascode, output chopper
-.subckt chopota vdd vss en enb sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
+.subckt chopota vdd vss en sump sumn fop fon s2p s2n ci1 ci1b ci2 ci2b co1 co1b co2 co2b
 + vbp vbcp vbcn vcmfc
 
 * INPUT CHOPPER
@@ -38,12 +38,4 @@ xcp2 fop vbcp tp2 vdd sg13_lv_pmos w=6u l=0.5u ng=2
 * OUTPUT CHOPPER
 xchout vss fop fon s2p s2n co1 co1b co2 co2b chopper
 
-* WIRE LOADS
-* estimated routes at 0.17 fF/um until the core is drawn
-xwgp gp vss cparasitic c=5f $ 30 um from the input chopper to the pair, kept short since it adds to Cg
-xwgn gn vss cparasitic c=5f $ as xwgp
-xwfp fp vss cparasitic c=5f $ 30 um from the pair to the folding node
-xwfn fn vss cparasitic c=5f $ as xwfp
-xwop fop vss cparasitic c=7f $ 40 um from the cascodes to the output chopper
-xwon fon vss cparasitic c=7f $ as xwop
 .ends chopota

@@ -281,6 +281,128 @@ def test_silent_device_has_no_share(tmp_path):
     assert shares["xch.xota.xin1"] == pytest.approx(total, rel=1e-6)
 
 
+# EXTRACTED DEVICES
+
+DECK = """* bench of a drawn core
+.include cells.spice
+.subckt channel vdd vss inp inn
+xota vdd vss inp inn $ the drawn core
++ core
+xin1 fp gp tail vdd sg13_lv_pmos w=10u l=0.5u
+.ends channel
+xch vdd 0 inp inn channel
+.control
+let x0 = 1 $ not an instance
+.endc
+.end
+"""
+
+CELLS = """* extracted
+.subckt core vdd vss gp gn
+X0 fp gp tail vdd sg13_lv_pmos w=2.5u l=0.5u
+X1 tail gp fp vdd sg13_lv_pmos w=2.5u
++ l=0.5u
+X2 fn gn tail vdd sg13_lv_pmos w=2.5u l=0.5u $ the other half
+X3 tail vbp vdd vdd sg13_lv_pmos w=4.4u l=2u
+X4 fp vcmfc vssi vss sg13_lv_nmos w=4.25u l=4u
+X5 tail gp fp vss sg13_lv_pmos w=2.5u l=0.5u
+X6 fn gn vdd vdd sg13_lv_pmos w=2.5u l=0.5u
+Cw0 fp vss 1f
+.ends core
+"""
+
+
+def netlists(folder, deck=DECK, cells=CELLS):
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
+    return folder / "run.sp", folder / "cells.spice"
+
+
+def test_extracted_fingers_are_named_by_their_nets(tmp_path):
+    devices = [f"xch.xota.x{number}" for number in (0, 1, 2, 3, 4, 6)] + ["xch.xin1"]
+    groups = fold_noise.group_names(devices, *netlists(tmp_path))
+    # source and drain swapped in x1, the other half in x2
+    for device in ("xch.xota.x0", "xch.xota.x1", "xch.xota.x2"):
+        assert groups[device] == "xch.xota.pmos_g_f_tail"
+    assert groups["xch.xota.x3"] == "xch.xota.pmos_vbp_tail_vdd"
+    assert groups["xch.xota.x4"] == "xch.xota.nmos_vcmfc_f_vssi"
+    assert groups["xch.xota.x6"] == "xch.xota.pmos_g_f_vdd"
+    assert groups["xch.xin1"] == "xch.xin"
+
+
+def test_roles_apart_only_by_bulk_get_full_names(tmp_path):
+    groups = fold_noise.group_names(["xch.xota.x0", "xch.xota.x5"], *netlists(tmp_path))
+    assert groups["xch.xota.x0"] == "xch.xota.sg13_lv_pmos_g_f_tail_vdd"
+    assert groups["xch.xota.x5"] == "xch.xota.sg13_lv_pmos_g_f_tail_vss"
+
+
+def test_schematic_names_need_no_netlist(tmp_path):
+    groups = fold_noise.group_names(["xch.xota.xin1", "xch.xota.xsink2"])
+    assert groups == {"xch.xota.xin1": "xch.xota.xin", "xch.xota.xsink2": "xch.xota.xsink"}
+    missing = tmp_path / "none.sp"
+    assert fold_noise.group_names(["xch.xota.xin2"], missing, missing) == {
+        "xch.xota.xin2": "xch.xota.xin"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_extracted_shares_add_by_group(tmp_path, order):
+    # fingers of 30 and 40 uV/sqrt(Hz) make one pair of 50, beside a sink of 10
+    devices = [("onoise_n.xch.xota.x0.nsg13_lv_pmos", 30e-6),
+               ("onoise_n.xch.xota.x2.nsg13_lv_pmos", 40e-6),
+               ("onoise_n.xch.xota.x4.nsg13_lv_nmos", 10e-6)]
+    if order:
+        devices.reverse()
+    path = noise_raw(tmp_path / "amp.raw", dict(devices), gain=1000.0, order=devices)
+    total, shares = fold_noise.amplifier_part(path, 1.0, FCHOP)
+    groups = fold_noise.group_shares(shares, fold_noise.group_names(shares, *netlists(tmp_path)))
+    band = math.sqrt(BAND)
+    assert sorted(groups) == ["xch.xota.nmos_vcmfc_f_vssi", "xch.xota.pmos_g_f_tail"]
+    assert groups["xch.xota.pmos_g_f_tail"] == pytest.approx(2 * 50e-9 * band, rel=1e-3)
+    assert groups["xch.xota.nmos_vcmfc_f_vssi"] == pytest.approx(2 * 10e-9 * band, rel=1e-3)
+
+
+@pytest.mark.parametrize("device, message", [
+    ("xch.xcore.x0", "no instance xcore in subcircuit channel"),
+    ("xch.xota.x9", "no instance x9 in subcircuit core"),
+    ("xamp.xota.x0", "no instance xamp in the top level of the deck"),
+    ("xch.xin1.x0", "xch.xin1 is a sg13_lv_pmos, which neither netlist defines"),
+])
+def test_unresolved_path_fails(tmp_path, device, message):
+    with pytest.raises(ValueError, match=message):
+        fold_noise.group_names([device], *netlists(tmp_path))
+
+
+def test_missing_netlist_fails(tmp_path):
+    deck, cells = netlists(tmp_path)
+    cells.unlink()
+    with pytest.raises(ValueError, match="cells.spice: no such file"):
+        fold_noise.group_names(["xch.xota.x0"], deck, cells)
+    with pytest.raises(ValueError, match="none was given"):
+        fold_noise.group_names(["xch.xota.xin1", "xch.xota.x0"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X3 tail vbp vdd vdd sg13_lv_pmos w=4.4u l=2u", "X3 w=4.4u l=2u"), "needs nodes and a subcircuit"),
+    (("w=4.4u l=2u", "w= 4.4u l=2u"), "garbled parameters"),
+    ((".ends core", ".ends chopota"), "does not close an open subcircuit"),
+    ((".ends core\n", ""), "subcircuit core has no .ends"),
+    (("Cw0 fp vss 1f", ".subckt inner a"), ".subckt inside subcircuit core"),
+    (("* extracted", "+ extracted"), "continuation with nothing before it"),
+    (("X4 fp", "X3 fp"), "instance x3 given twice"),
+])
+def test_garbled_netlist_fails(tmp_path, change, message):
+    with pytest.raises(ValueError, match=message):
+        fold_noise.group_names(["xch.xota.x0"], *netlists(tmp_path, cells=CELLS.replace(*change)))
+
+
+def test_deck_title_is_not_a_statement(tmp_path):
+    deck = "xch vdd 0 inp inn core\n" + DECK.split("\n", 1)[1]
+    groups = fold_noise.group_names(["xch.xota.x0"], *netlists(tmp_path, deck=deck))
+    assert groups["xch.xota.x0"] == "xch.xota.pmos_g_f_tail"
+    with pytest.raises(ValueError, match=".control without .endc"):
+        fold_noise.group_names(["xch.xota.x0"], *netlists(tmp_path, deck=DECK.replace(".endc", "")))
+
+
 # SWITCHED INPUT CAPACITANCE
 
 def test_switched_capacitance_by_hand():
@@ -497,3 +619,23 @@ def test_summing_node_below_its_output(tmp_path):
 def test_estimate_fails(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
         fold_noise.noise_figures(*noise_files(tmp_path, params=dict(PARAMS, **change)))
+
+
+def test_estimate_names_extracted_groups(tmp_path):
+    paths = noise_files(tmp_path)
+    for path in paths[:2]:
+        # the pair's fingers carry 3 parts to the sink's 1, as in noise_files
+        pair = 1000 * 30e-9 * 3 / math.sqrt(19)
+        noise_raw(path, {"onoise_n.xch.xota.x0.nsg13_lv_pmos": pair,
+                         "onoise_n.xch.xota.x2.nsg13_lv_pmos": pair,
+                         "onoise_n.xch.xota.x4.nsg13_lv_nmos": pair / 3}, gain=1000.0)
+    figures, report = fold_noise.noise_figures(*paths, *netlists(tmp_path))
+    amp = expected_parts()[0]
+    assert figures["amp_xch_xota_pmos_g_f_tail_uvrms"] == pytest.approx(
+        amp * 3 * math.sqrt(2 / 19), rel=1e-3)
+    assert figures["amp_xch_xota_nmos_vcmfc_f_vssi_uvrms"] == pytest.approx(amp / math.sqrt(19), rel=1e-3)
+    start = report.index("The same by group:")
+    assert report[start + 1].split()[0] == "xch.xota.pmos_g_f_tail"
+    assert report[start + 1].split()[-1] == f"{100 * 18 / 19:.2f}%"
+    with pytest.raises(ValueError, match="none was given"):
+        fold_noise.noise_figures(*paths)

@@ -26,3 +26,25 @@ each sample and left the release of reset at the looser tolerance, so it was not
 Running the whole deck at reltol 2e-3 and trtol 5 from time zero ran samples 1 and 3 in 214 and
 191 s against 229 and 215 s in the ``signoff sim`` run, but moved their figures from 1.87 and
 1.98 mV to 2.09 and 2.13 mV, so it was not adopted either.
+
+With the extracted core
+-----------------------
+
+In the ``.ci/run`` of commit 598fe7d (2026-12-25), the first with the drawn core's extracted
+netlist in every bench, sample 2 stopped again with "timestep too small" at 1.39016 ms,
+"trouble with node xdrv_ben.net1". Plain ngspice runs of the deck
+that run wrote, with only the option after 350 us changed:
+
+=============================  ==========  ============
+after 350 us                   CPU         sample 2
+=============================  ==========  ============
+reltol 2e-3, trtol 5 (as run)  148 s       stopped
+reltol 2e-3, trtol 4           234 s       1.343 mV
+reltol 1.5e-3, trtol 5         232 s       1.349 mV
+reltol 2e-3, trtol 5, trap     157 s       1.005 mV
+=============================  ==========  ============
+
+The deck now loosens to reltol 2e-3 and trtol 4, whose figure agrees with the tighter reltol
+to 0.006 mV. Samples 1 and 3 ran through at trtol 4 as well, in 251 CPU seconds each (2.55 and
+5.15 mV, against 2.65 and 5.24 mV at trtol 5 in that ``.ci/run``). Trapezoidal integration was not adopted, since its figure differs by a quarter
+from both.
