@@ -122,3 +122,15 @@ added to the target.
 
 These three cases are listed in ``signoff/pending`` (crossing_loops_ff_wcs,
 crossing_powerup_ff_wcs, crossing_powerup_ss_bcs).
+
+Loops with the drawn core
+-------------------------
+
+With the extracted core in every bench, the loops bench lost phase 1's operating point at the
+locked typ_1p20V_27C as well (every node at NaN from the first step). It now carries the same
+1e15 Ohm shunt at every node as the noise bench, and then solved at all four locked corners.
+``signoff sim signoff/extra/crossings.toml loops --corner ff_wcs_1p32V_70C`` on 2026-12-25,
+extracted core, then solved too: main, output CMFB and folded-cascode margins of 100.6, 104.5
+and 137.6 deg, vcmb_pm 69.5 deg, vpr_pm 74.3 deg and a tail margin of 116.4 mV. The other
+cases were not run again with the drawn core, so crossing_loops_ff_wcs is off the pending list
+and the two powerup cases stay on it.

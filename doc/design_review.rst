@@ -89,9 +89,11 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
      - A DC current imbalance at the summing nodes, times the pseudo-resistance, gives a settled
        output offset that develops over seconds, far beyond the benches.
      - serious
-     - Symmetric choppers with half-size dummies. The prediction comes with the model, which
-       is not built yet, and stands in ``signoff/pending``.
-     - model make target (pending)
+     - Symmetric choppers with half-size dummies. ``make settled-offset`` (model, 2026-12-25)
+       puts the offset at 33 mV at typ_1p20V_27C and 54 mV at slow_1p08V_0C without mismatch,
+       from a chopped imbalance of 1.3 to 2.1 pA that the drawn core shows at every corner
+       (``doc/model.rst``). Unmet outside CI, listed in ``signoff/pending``.
+     - ``make settled-offset`` (model); model_gain row
    * - R10
      - The first-stage output common mode can leave its cascode window at the fast corner.
      - minor
@@ -106,9 +108,12 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
      - serious
      - Partly fixed. The pseudo-resistor gates now follow a pA replica bias (R18), so the
        stacks' saturation current is 0.56 to 2.3 pA over the corners and an imbalance of 1 pA
-       moves a summing node by tens of mV, not volts. The mismatch row on imbalance current
-       times resistance is not built yet.
-     - ``signoff/pending`` (imbalance_drift); low_corner bench
+       moves a summing node by tens of mV, not volts. Not fixed in mismatch: in ``make
+       settled-offset`` (10 samples at typ_1p20V_27C, extracted core) sample 3 carries 7.9 pA
+       against the stacks' range of 3.8 pA, so an output reaches a rail within seconds of
+       ready, and sample 4 stopped in the solver (``doc/model.rst``). Listed as unmet in
+       ``signoff/pending`` (imbalance_drift).
+     - ``make settled-offset``; low_corner bench
    * - R12
      - Reset joins the outputs, the summing nodes and the CMFB's own reference. cmfb_out then
        compares vcm with itself and cannot correct the output stage's common-mode current, which
@@ -241,8 +246,10 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
        The cause is not established: the ripple fed back through Cf and demodulated by the input
        chopper is one candidate, the input chopper's charge-injection imbalance (R11) another.
      - to be measured
-     - Open; the settled output offset is a row still to be built, predicted by the model
-       (signoff/pending: settled_offset, imbalance_drift).
+     - Open. The model's settled-offset record (R9, R11) measures the chopped imbalance at the
+       summing nodes, 1.3 to 2.1 pA without mismatch and up to 7.9 pA in mismatch, which fits
+       the second candidate; the first is not measured (signoff/pending: settled_offset,
+       imbalance_drift).
      - cmrr (stretch) run at 10 samples; ``doc/failures/solver_stops.rst``
    * - R27
      - The startup bench's -50 mV was a constant source, which the operating point put across
@@ -314,3 +321,27 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
        releases at 0.67 to 0.92 V on a 10 us ramp. The decks carry a comb of breakpoints where the detector turns
        the header on, since ngspice found no solution there from a long step.
      - own rows powerup_ready and powerup_release at every corner; restart rows; powerdown
+   * - R34
+     - The wiring of gp and gn adds to Cg, and a chopper's b lines couple to one summing node
+       more than the other, so Cg changes from phase to phase.
+     - serious
+     - Found in the first extraction: 53.9 and 56.5 fF in the two phases
+       (``doc/failures/gate_line_coupling.rst``). Grounded lines between the chopper's lines,
+       and the b lines made the pair's own gate lines; the phases now differ by 0.6 fF at
+       typ_1p20V_27C.
+     - own rows core_cg and core_gm of ``signoff/chopota.toml`` on the extracted core
+   * - R35
+     - The kit's DRC deck gave no marker for a 0.21 um Metal1 gap between two lines wider than
+       0.3 um, where it flags the same gap beside a narrow line.
+     - checked, holds
+     - The project's rule script measures the spacing beside every wide line itself and found
+       no such gap in the drawn core (``doc/layout.rst``).
+     - own row rule_wide_space; ``tests/test_layout_rules.py`` (two wide lines)
+   * - R36
+     - An extracted core renumbers its devices and moves the solver's path, so benches whose
+       operating point was marginal on the schematic may lose it.
+     - serious
+     - The loops bench lost phase 1 at typ_1p20V_27C and now carries the noise bench's 1e15 Ohm
+       shunt (``doc/failures/loops_extracted_operating_point.rst``); every bench of the channel
+       runs on the extracted core in CI.
+     - every row of ``signoff/sibchopamp.toml`` at every corner

@@ -74,6 +74,30 @@ Compared with attempt 1 the switched part fell from 51 to 73 uVrms to 3.6 to 5.0
 (Cg / Cin^2) predicts for a Cin 15 times larger. The row is still missed by a factor of 2.1 to
 2.5, and now the first stage itself (5.3 to 6.0 uVrms) is over the row on its own.
 
+Attempt 2 with the core drawn
+-----------------------------
+
+The same design with the drawn core's extracted netlist in place of the core's schematic and its
+estimated wire loads. Run: ``.ci/run`` on a fresh clone of commit 21c4c30 on 2026-12-25, noise
+bench, figures copied from its ``post.log`` files. The pair, sinks and sources are the groups of
+extracted devices that share those nets.
+
+==============  ========  ========  ========  ========  ========  ========  =======  ========
+corner          pair      sinks     sources   amp       switched  pseudo    Cg       total
+                (uVrms)   (uVrms)   (uVrms)   (uVrms)   (uVrms)   (uVrms)   (fF)     (uVrms)
+==============  ========  ========  ========  ========  ========  ========  =======  ========
+typ_1p20V_27C   4.53      1.87      1.71      5.34      4.18      0.44      47.2     6.80
+slow_1p08V_0C   4.43      1.86      1.69      5.30      3.61      0.28      46.6     6.42
+slow_1p08V_70C  5.13      2.06      1.92      5.99      4.07      0.37      47.2     7.26
+fast_1p32V_70C  no figure: the search lost its operating point at two levels
+==============  ========  ========  ========  ========  ========  ========  =======  ========
+
+Cg, the switched part of the summing-node capacitance, rose by 1.2 to 1.5 fF from the schematic
+with its 5 fF estimates on gp and gn, as the extracted 6.4 and 5.8 fF of wiring on those nets
+predicts, and the totals by 0.03 to 0.04 uVrms. At fast_1p32V_70C the bench has no figure
+(``doc/failures/noise_extracted_operating_point.rst``); the schematic's 7.45 uVrms there was the
+worst corner, and the row stays unmet in any case.
+
 Attempt 3: larger pair and larger Cin
 -------------------------------------
 

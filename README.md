@@ -52,6 +52,10 @@ bursts. A small sequencer wakes it in a counted number of chopper cycles and rai
 - Reset ties each plate of Cf to vcmb, a buffered copy of vcm, through its own switch, so Cf is
   cleared, the loop is open in reset, the summing nodes start from vcmb at release rather than
   from a captured offset, and the CMFB reference is not loaded.
+- The first stage `chopota` (both choppers and the folded cascode) is drawn by a KLayout script
+  with the kit's PCells, 23.2 um by 57.8 um (1341.6 um²). Its input pair is a common centroid of
+  four fingers a side with dummies at the ends, the sinks are a two-row common centroid, and both
+  choppers are mirrored about the core's axis (`doc/layout.rst`).
 - The sequencer sits behind a PMOS header in its own power domain, with always-on holds on
   bias_en, rst and ready, so the channel asleep draws tens of nA. A supply detector (a long
   PMOS diode and a long NMOS comparator on 6 MOhm rhigh loads, then a Schmitt trigger) keeps
@@ -83,52 +87,80 @@ the design review table in `doc/design_review.rst`.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from one `.ci/run` on a fresh
-clone of commit aedc232 on 2026-12-25 with an empty HOME, that is `signoff run
-signoff/sibchopamp.toml` with the limits locked for sibchopamp. Its last line was SIGNOFF OPEN:
-every item that failed is on the list in `signoff/pending`. The run used 151.5 CPU minutes
-(9065 s user, 25 s system) and took 20.1 minutes on 8 cores, the planted fault included,
-against a budget of 160 before the core is drawn. The longest single run was the function
-deck at slow_1p08V_0C, 14.9 minutes. The runs' own times (from each run folder's files) were:
-function 57.1 minutes for four corners, cmrr 22.3 for ten samples, ripple 13.5 for thirty,
-settle 10.5 for three, noise 9.3, powerup 8.7, gain 7.0, restart 6.9, passband 6.8, loops 4.1,
-and 3.8 for bias_start, clkgen, low_corner and powerdown together; the planted fault's four
-clkgen runs took 18 s. An earlier `.ci/run` of the same day, on commit 1444eca before the
-supply detector and the breakpoint combs, used 130.2 CPU minutes with the function deck at
-48.2 and the powerup deck at 2.1; the detector's decks run longer, and the other benches took
-1 to 9% longer in the later run, which is within this machine's drift.
+The first stage `chopota` is drawn (`doc/layout.rst`), and every bench of the channel simulates
+its extracted netlist with the other blocks from their schematics; "extracted core" below means
+that view. The figures come from one `.ci/run` on a fresh clone of commit d670aa1 on
+2026-12-25 with an empty HOME, that is `signoff run -j 4` of `signoff/chopota.toml` (kind
+analog, the drawn core) and of `signoff/sibchopamp.toml` with the limits locked for sibchopamp.
+Their last lines were SIGNOFF PASS for chopota and SIGNOFF OPEN for sibchopamp: every item that
+failed is on the list in `signoff/pending`, and all four planted faults were caught. The run
+used 200.6 CPU minutes (11981 s user, 57 s system) and took 60.0 minutes on 8 cores with four
+runs at a time, 0.6 CPU minutes over the project's budget of 200, which stands open in
+`signoff/pending` (cpu_budget). The runs' own times, from each run folder's files, were: function
+63.5 minutes for four corners (16.5 the longest single run), cmrr 27.5 for ten samples, ripple
+16.7 for thirty, settle 15.1 for three, model 10.6, noise 10.3, powerup 9.0, restart 8.3, gain
+8.2, passband 8.1, loops 4.4, 5.0 for the rest, and the three faults of the channel 675 s of
+wall time (the model fault reruns the model bench at four corners). The `.ci/run` of fd868b8
+just before, with eight runs at a time, used 205.8 CPU minutes; the noise search now stops at
+its first level without an operating point, and four runs at a time were tried because the
+function deck at slow_1p08V_0C took 12.8 CPU minutes alone and 16.5 to 17.5 with others beside
+it. The runs that judged the drawn core were the `.ci/run` of 21c4c30 (176.9 CPU minutes, on a
+machine loaded by other simulations) and of 598fe7d (143.3 CPU minutes, before the model, the
+logic and the flow). The figures of the drawn core and of the channel's rows were the same in
+those runs where their decks were the same.
+
+The drawn core (`signoff/chopota.toml`, extracted, all four corners):
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
-| gain_1k | 39.5 to 40.5 dB | 39.863 to 39.904 dB | slow_1p08V_70C | met |
-| low_corner | at most 10 Hz | 0.93 to 5.04 Hz | fast_1p32V_70C | met |
-| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.54 to 1.22 dB | slow_1p08V_0C | met |
-| noise (estimate) | at most 3 uVrms | 6.38 to 7.45 uVrms | fast_1p32V_70C | unmet after three attempts (`doc/noise_attempts.rst`) |
-| ripple, 30 samples | at most 400 mVpp | 259.1 mVpp | typ_1p20V_27C sample 2 | met |
-| ready (function run) | at most 500 us | 345 us | every corner | met |
-| settled (function run, tone taken out) | at most 100 mV | 0.042 to 0.231 mV | fast_1p32V_70C | met |
-| active_power (function run) | at most 50 uW | 31.9 uW | typ_1p20V_27C | met |
-| powerdown_current | at most 200 nA | 33.8 nA | fast_1p32V_70C | met |
-| cmrr, 10 samples (stretch) | at least 60 dB | 77.9 to 108.2 dB | typ_1p20V_27C sample 2 | met |
-| function_typical | 39.5 to 40.5 dB | 39.904 dB | typ_1p20V_27C | met |
-| function_corners | 39.5 to 40.5 dB | 39.861 to 39.904 dB | slow_1p08V_70C | met |
-| main_loop_pm | at least 45 deg | 99.4 to 102.6 deg | slow_1p08V_0C | met |
-| fc_cmfb_pm | at least 45 deg | 131.9 to 148.3 deg | fast_1p32V_70C | met |
-| out_cmfb_pm | at least 45 deg | 104.7 to 109.9 deg | fast_1p32V_70C | met |
-| vcmb_pm (worse of reset and recording loads) | at least 45 deg | 73.9 to 77.6 deg | slow_1p08V_70C | met |
-| vpr_pm | at least 45 deg | 74.0 to 78.0 deg | fast_1p32V_70C | met |
-| bias_start | at most 100 us | 0.63 to 0.72 us | slow_1p08V_70C | met |
-| clkgen dead time, input and output phases | at least 20 ns | 48.5 and 48.2 ns | fast_1p32V_70C | met |
-| clkgen output edges after input edges | at least 50 ns | 102.6 ns | fast_1p32V_70C | met |
-| clkgen skew of each phase and its complement | at most 2 ns | 0.4 ns | slow_1p08V_0C | met |
-| restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | every corner | met |
-| powerup_ready (enable high from power-up) | 18 edges | 18 | every corner | met |
-| powerup_release | 0.5 to 0.95 V | 0.667 to 0.915 V | slow_1p08V_0C | met |
-| tail_margin | at least 50 mV | 55.8 to 104.9 mV | slow_1p08V_0C | met |
-| settled_channel, 3 samples | at most 100 mV | 0.071 to 1.98 mV | typ_1p20V_27C sample 3 | met |
-| model_gain | at most 0.3 dB | not built | | open |
-| logic_bench, logic_reset | 0 | not built | | open |
-| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | open |
+| DRC (kit deck), LVS, extraction | zero errors, match | zero errors, match, 1341.6 um² | | met |
+| core_gm | at least 22 uS | 25.2 to 30.5 uS | fast_1p32V_70C | met |
+| core_cg | at most 60 fF | 52.4 to 55.4 fF | slow_1p08V_0C | met |
+| rule_lu_b, rule_lu_b_distance | 0, at most 20 um | 0, 7.15 um | | met |
+| rule_wide_space | 0 | 0 | | met |
+| rule_ports (ports without a pin label) | 0 | 0 | | met |
+
+The channel (`signoff/sibchopamp.toml`):
+
+| row | limit | figure | worst corner | view | status |
+|---|---|---|---|---|---|
+| gain_1k | 39.5 to 40.5 dB | 39.859 to 39.906 dB | slow_1p08V_70C | extracted core | met |
+| low_corner | at most 10 Hz | 1.98 to 7.06 Hz | fast_1p32V_70C | extracted core | met |
+| passband_5k (1 kHz less 5 kHz) | within 3 dB | 0.53 to 1.21 dB | slow_1p08V_0C | extracted core | met |
+| noise (estimate) | at most 3 uVrms | 6.42 to 7.26 uVrms at three corners, no figure at fast_1p32V_70C | slow_1p08V_70C | extracted core | unmet after three attempts (`doc/noise_attempts.rst`) |
+| ripple, 30 samples | at most 400 mVpp | 194.3 mVpp | typ_1p20V_27C sample 4 | extracted core | met |
+| ready (function run) | at most 500 us | 345 us | every corner | extracted core | met |
+| settled (function run, tone taken out) | at most 100 mV | 0.91 to 1.59 mV | fast_1p32V_70C | extracted core | met |
+| active_power (function run) | at most 50 uW | 30.4 uW | typ_1p20V_27C | extracted core | met |
+| powerdown_current | at most 200 nA | 33.7 nA | fast_1p32V_70C | extracted core | met |
+| cmrr, 10 samples (stretch) | at least 60 dB | 94.2 to 112.4 dB | typ_1p20V_27C sample 6 | extracted core | met |
+| function_typical | 39.5 to 40.5 dB | 39.904 dB | typ_1p20V_27C | extracted core | met |
+| function_corners | 39.5 to 40.5 dB | 39.858 to 39.904 dB | slow_1p08V_70C | extracted core | met |
+| main_loop_pm | at least 45 deg | 99.3 to 102.7 deg | slow_1p08V_0C | extracted core | met |
+| fc_cmfb_pm | at least 45 deg | 137.2 to 165.1 deg | fast_1p32V_70C | extracted core | met |
+| out_cmfb_pm | at least 45 deg | 103.6 to 107.4 deg | fast_1p32V_70C | extracted core | met |
+| vcmb_pm (worse of reset and recording loads) | at least 45 deg | 67.9 to 70.9 deg | slow_1p08V_0C | extracted core | met |
+| vpr_pm | at least 45 deg | 74.0 to 78.0 deg | fast_1p32V_70C | extracted core | met |
+| bias_start | at most 100 us | 0.63 to 0.72 us | slow_1p08V_70C | schematic | met |
+| clkgen dead time, input and output phases | at least 20 ns | 48.5 and 48.2 ns | fast_1p32V_70C | schematic | met |
+| clkgen output edges after input edges | at least 50 ns | 102.6 ns | fast_1p32V_70C | schematic | met |
+| clkgen skew of each phase and its complement | at most 2 ns | 0.4 ns | slow_1p08V_0C | schematic | met |
+| restart_ready, restart_again | 350 to 351 us, 348 to 349 us | 350 us, 348 us | every corner | schematic | met |
+| powerup_ready (enable high from power-up) | 18 edges | 18 | every corner | schematic | met |
+| powerup_release | 0.5 to 0.95 V | 0.667 to 0.915 V | slow_1p08V_0C | schematic | met |
+| tail_margin | at least 50 mV | 52.1 to 105.0 mV | slow_1p08V_0C | extracted core | met |
+| settled_channel, 3 samples | at most 100 mV | 1.34 to 5.15 mV | typ_1p20V_27C sample 3 | extracted core | met |
+| model_gain | at most 0.3 dB | 0.0018 to 0.0067 dB | slow_1p08V_0C | model against extracted core | met |
+| logic_bench, logic_reset | 0 | 0, 0 | typical only | RTL, model and synthesised netlist | met |
+| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 9997.7 ns, 0.099 ns | slow and fast Liberty | routed sequencer | met |
+
+The sign-off tool prints "met on the schematic" for every channel row, since blocks other than
+the core have no layout. With the extracted core the low corner rose from 5.04 to 7.06 Hz at
+fast_1p32V_70C, the worst ripple sample fell from 259.1 to 194.3 mVpp, the settled change rose
+from 0.23 to 1.59 mV at worst and settled_channel from 1.98 to 5.15 mV, vcmb_pm fell from 73.9
+to 67.9 deg and the tail margin from 55.8 to 52.1 mV; the gains moved by under 0.005 dB. The
+noise bench loses its operating point at search levels at fast_1p32V_70C with the extracted core
+(`doc/failures/noise_extracted_operating_point.rst`).
 
 The function run wakes the whole macro from a supply ramp, with the electrode drifted by +50 mV
 while asleep, and gives the gain, ready, the settled change and the active power. Ready rose on
@@ -137,16 +169,16 @@ shorter deck it replaced (39.903 and 39.860 dB at typ_1p20V_27C and slow_1p08V_7
 and 39.861 dB now). Active power rose by 0.42 uW and power-down current by 2.6 nA with the
 supply detector. The settled change
 takes the 1 kHz tone, fitted to the chop-period averages from ready to 2 ms after enable, out
-of the record before the two period averages are compared; with the tone left in the same
-record reads 3.3 to 3.9 mV.
+of the record before the two period averages are compared; with the tone left in, the
+schematic's records in the `.ci/run` of commit aedc232 read 3.3 to 3.9 mV.
 
 The noise row is an estimate, since ngspice has no periodic noise analysis: .noise with the
 choppers held in each phase, folded around 50 kHz and its odd harmonics, with the feedback
 network, the leakage shot noise and the switched input capacitance added, the electrode
-excluded. At typ_1p20V_27C it is 6.77 uVrms: the first stage 5.34 (the pair 4.52, the sinks
-1.88, the sources 1.72), the switched input capacitance 4.13, the pseudo-resistors and the
-leakage a few tenths. A fit of the three attempts puts a floor of 3.2 uVrms under any pair area
-and Cin at the present first-stage current, and the row stays printed as unmet. The locked row
+excluded. At typ_1p20V_27C, extracted core, it is 6.80 uVrms: the first stage 5.34 (the pair
+4.53, the sinks 1.87, the sources 1.71), the switched input capacitance 4.18 (Cg 47.2 fF), the
+pseudo-resistors and the leakage a few tenths. A fit of the three attempts puts a floor of 3.2
+uVrms under any pair area and Cin at the present first-stage current, and the row stays printed as unmet. The locked row
 carries the three attempts under `out_of_reach`, and signoff reads each of those entries as the
 name of a file of records: this run reported "there is no file attempt 1, ..." under the noise
 row, which is open in `signoff/pending` either way.
@@ -206,10 +238,22 @@ count this divider, and a small electrode loses far more.
 
 - `make crossings`: each block's shortest bench at four corners that cross the locked ones
   (`doc/crossings.rst`). Every figure met in the first run (2026-12-24). In the second run
-  (2026-12-25), after the bias block's loop ports and the supply detector, three cases miss and
-  are listed in `signoff/pending`: loops finds no operating point at ff_wcs_1p32V_70C, the
-  detector releases at 0.977 V at ss_bcs_1p08V_0C, and at ff_wcs_1p32V_70C it lets the cut rail
-  rise to 0.31 V while the supply is under 0.35 V, where ngspice stops.
+  (2026-12-25, schematic), after the bias block's loop ports and the supply detector, three
+  cases missed: loops found no operating point at ff_wcs_1p32V_70C, the detector releases at
+  0.977 V at ss_bcs_1p08V_0C, and at ff_wcs_1p32V_70C it lets the cut rail rise to 0.31 V while
+  the supply is under 0.35 V, where ngspice stops. With the extracted core and the loops bench's
+  shunt, loops solved at ff_wcs_1p32V_70C (one `signoff sim`); the two powerup cases stay listed
+  in `signoff/pending`. The crossings, settle-mismatch and ripple-corners configurations now
+  simulate the extracted core too; only that loops case was run again.
+- `make model-frequency`, `make model-distortion`, `make settled-offset`: the real-number
+  model's records from the model bench's parameters at a corner (`doc/model.rst`). The model's
+  gain is 39.91 dB at 1 kHz with its low corner at about 3.7 Hz and its upper corner at about
+  10.6 kHz, and its THD reaches 9.8% at the full output swing (11.4 mV peak in), both at
+  typ_1p20V_27C. The settled output offset seconds after ready is 33 mV at typ_1p20V_27C and
+  54 mV at slow_1p08V_0C without mismatch; in 10 mismatch samples at typ_1p20V_27C one sample
+  (3) carries an imbalance of 7.9 pA, over the pseudo-resistors' range of 3.8 pA, so its output
+  reaches a rail within seconds, and one (4) stopped in the solver. Both are listed in
+  `signoff/pending` (imbalance_drift, settled_offset).
 - `make settle-mismatch`: the channel settling bench in 10 mismatch samples at typ_1p20V_27C,
   0.026 to 2.06 mV in nine samples; sample 10 stopped in the bench's supply ramp
   (`doc/settle_channel.rst`).
@@ -221,21 +265,31 @@ count this divider, and a small electrode loses far more.
 
 The plan is *sibchopamp architecture*; the figures below are from the runs named above.
 
-- The summing nodes sit 21 to 31 mV above their outputs at the closed-loop operating point, not
-  the few mV that the plan expects across the pseudo-resistors (section Blocks); the tail keeps
-  55.8 mV or more of margin at that level, so the row holds.
+- The summing nodes sit 14 to 29 mV above their outputs at the closed-loop operating point with
+  the extracted core (21 to 31 mV on the schematic), not the few mV that the plan expects across
+  the pseudo-resistors (section Blocks); the tail keeps 52.1 mV or more of margin at that level,
+  so the row holds.
 - vcm is 0.411 V at slow_1p08V_0C and 0.656 V at fast_1p32V_70C, against about 0.38 V and
   about 0.8 V in the plan (section Common mode and headroom).
 - The function deck runs with its tolerances loosened after ready (reltol 1e-3 from 380 us),
   where the plan expected that to stop a deck of the whole macro (section Verification).
-- The sign-off run used 151.5 CPU minutes, against the plan's estimate of about 140 before the
-  core is drawn (section Verification), with the powerup deck (8.7 minutes) that the plan does
-  not count. The function deck took 13.7 to 14.9 minutes a corner against about 14.5 (11.0 to
-  12.8 before the supply detector), the new settle row 3.4 to 3.6 minutes a sample, and the
-  loops bench about 1 minute a corner with the two bias loops. That leaves about 50 CPU minutes
-  under 200 for the extracted core, the model, the logic, the flow and three more faults, where
-  the plan expects about 30 to be needed. The machine's speed drifts with its host's load by
-  about 20% (`doc/failures/solver_stops.rst`).
+- The whole sign-off run with the extracted core, the model, the logic, the flow and four faults
+  used 200.6 CPU minutes in the `.ci/run` of d670aa1, against the plan's estimate of about 170
+  (section Verification). The function deck took 63.5 CPU minutes for four corners against
+  about 58, the cmrr bench 27.5 against 24, and the model bench with its fault about 21.6
+  against 8 to 10. The machine's speed drifts with its host's load by about 20%
+  (`doc/failures/solver_stops.rst`): the first run with the extracted core, before the model,
+  used 143.3.
+- The model bench costs about 2.5 CPU minutes a corner against the plan's 2, nearly all of it the
+  transistors' gain transient, and its fault reruns it at every corner. The logic and flow
+  benches took under 2 CPU minutes together against the plan's 6.
+- The plan leaves the settled offset from the chopper's imbalance to the model (section The
+  summing node); the drawn core shows a chopped imbalance of 1.3 to 2.1 pA at the summing
+  nodes without mismatch, and up to 7.9 pA in mismatch, near or over the pseudo-resistors'
+  range (`doc/model.rst`).
+- The extracted core carries more wiring than the estimates that the schematic carried (section
+  Verification): 6.4 and 5.8 fF on gp and gn against 5 fF each, 14.2 and 13.6 fF on fp and fn
+  against 5 fF, 9.2 and 10.7 fF on fop and fon against 7 fF (`doc/layout.rst`).
 - The noise estimate's floor (3.2 uVrms at the present currents, from the fit of the three
   attempts) is set by the first stage's thermal noise and its sinks and sources as much as by
   Cin; the plan gives Cin above 1 nF a side as the condition (section The summing node).
@@ -254,14 +308,18 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
 From the project root, with the tools below installed:
 
     python3 -m pip install -r requirements.txt
-    make function     # builds the sequencer netlist, then the main bench at typical
+    make function     # builds the sequencer netlist and the core's GDS, then the main bench at typical
     make test         # the project's tests
 
 `make function` runs `signoff sim signoff/sibchopamp.toml function --corner typ_1p20V_27C`,
 the whole macro from a supply ramp to 2 ms after enable with a 1 kHz tone (gain, ready, the
-settled change and active power), and writes its run under
-`build/signoff/function`. The sign-off tool `signoff` is needed and is not part of this
-project. It runs every bench at every corner (`signoff run signoff/sibchopamp.toml`), and only
-its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
-list in `signoff/pending`. The build also needs ngspice, Yosys, OpenROAD and the IHP SG13G2
-PDK under `$PDK_ROOT`; `.ci/run` installs the rest and runs the whole check.
+settled change and active power), and writes its run under `build/signoff/function`.
+`make layout` writes the drawn core to `build/gds/chopota.gds`, and `make picture` the picture
+in `doc/`. `make logic` runs the sequencer's bench and reset test in Icarus, `make flow` the
+sequencer through the kit's OpenROAD flow, and `python3 doc/plots.py --label RUN` the
+datasheet's plots from a sign-off run. The sign-off tool `signoff` is needed and is not part of this project. It runs every
+bench at every corner of each configuration (`signoff run signoff/chopota.toml` for the drawn
+core, `signoff run signoff/sibchopamp.toml` for the channel), and only its last line SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in
+`signoff/pending`. The build also needs ngspice, KLayout, Yosys, OpenROAD, Icarus Verilog and the
+IHP SG13G2 PDK under `$PDK_ROOT`; `.ci/run` installs the rest and runs the whole check.
