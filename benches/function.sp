@@ -62,9 +62,12 @@ alter @vcomb[pwl] = comb
 
 * Loosen reltol once ready has risen at 370 us: the clock gate has stopped the sequencer by
 * then. tran ignores an option changed after a stop, so the run is a .tran card resumed.
+* At slow_1p08V_0C, 2e-3 against 1e-3 took the run from 917 to 782 s and moved gain_db by
+* 0.001 dB and settle_mv by 0.001 mV; a maximum step of 400 ns as well moved gain_db by 0.012 dB,
+* so the step stays at 200 ns (doc/failures/cpu_budget.rst).
 stop when time > 380u
 run
-option reltol=1e-3
+option reltol=2e-3
 delete all
 resume
 let vin = v(inp)-v(inn)
