@@ -3,8 +3,10 @@
 .include @NETLIST@
 .include @ROOT@/spice/channel.sp
 
-* no kit flip-flops here, so the gain bench's looser tolerances serve
-.options reltol=2e-3 trtol=7
+* No kit flip-flops here. The figure is judged against 0.3 dB, so the run takes a looser reltol
+* than the gain bench: at slow_1p08V_0C, 4e-3 against 2e-3 ran in 75 against 140 s and moved the
+* gain by 0.002 dB; 1e-2 stopped with "timestep too small" at 270 us (doc/failures/cpu_budget.rst).
+.options reltol=4e-3 trtol=7
 
 * SUPPLY AND CONTROLS
 * Kit buffers drive the pins from ideal sources. Reset opens at 20 us and the fit window starts
