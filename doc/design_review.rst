@@ -216,8 +216,11 @@ macro in modes that no bench reached (asleep after a burst, and powered up with 
        chop periods; passband and cmrr in one multi-tone transient each; only read nodes saved;
        gain, passband and cmrr at reltol 2e-3 (``doc/failures/solver_stops.rst``). Four CI runs
        of that work used 196.4 to 220.4 CPU minutes; with the startup and power decks folded
-       into the function run (R28), the CI run of 2026-12-25 named in the README used 151.5, the
-       supply detector's decks included (R33).
+       into the function run (R28), the CI run of aedc232 used 151.5, the supply detector's
+       decks included (R33). With the drawn core, the model, the logic, the flow and four faults
+       the run of d670aa1 used 200.6; the function deck at reltol 2e-3 after ready and the
+       model bench's gain transient at 4e-3 brought the run of 083e6e4, named in the README, to
+       164.3 (``doc/failures/cpu_budget.rst``).
      - ``.ci/run`` prints the run's CPU total; README gives the figure of the CI run
    * - R24
      - The schematic carried no wire loads, so Cg, the summing nodes and the phase lines were

@@ -100,6 +100,12 @@ The row holds with a wide margin at every corner. Of each corner's CPU time the 
 machine ran 25% slower than idle during these runs (the gain transient took 102 s at
 typ_1p20V_27C on a quieter machine).
 
+Since commit 530d20d the gain transient runs at reltol 4e-3 instead of the gain bench's 2e-3,
+which the row's 0.3 dB leaves room for (``doc/failures/cpu_budget.rst``). In the ``.ci/run`` of
+083e6e4 the errors were 0.0015, 0.0044, 0.0035 and 0.0006 dB at typ_1p20V_27C,
+slow_1p08V_0C, slow_1p08V_70C and fast_1p32V_70C (transistors 39.907, 39.890, 39.858 and
+39.875 dB), and the transient took 89 to 101 CPU seconds a corner.
+
 ==============  ===========  ===========  ============  ============
 parameter       typ_1p20V    slow_1p08V   slow_1p08V    fast_1p32V
                 _27C         _0C          _70C          _70C
@@ -147,7 +153,10 @@ typ_1p20V_27C, before the imbalance transient joined the loop deck, and 9cc209b 
 slow_1p08V_70C): at typ_1p20V_27C the
 transistors gave 39.417 dB against the model's 39.910 dB, an error of 0.493 dB; at
 slow_1p08V_70C 39.362 against 39.869 dB, 0.507 dB. The row fails at both. A fault run
-simulates the row at every corner, about 10 CPU minutes (145 to 150 s a corner above).
+simulates the row at every corner. With the gain transient at reltol 4e-3, ``signoff sim`` of
+the patched copy gave errors of 0.493, 0.508, 0.504 and 0.508 dB at typ_1p20V_27C,
+slow_1p08V_70C, fast_1p32V_70C and slow_1p08V_0C, and the fault was caught in the ``.ci/run``
+of 083e6e4, its gain transients taking 71 to 82 CPU seconds a corner.
 
 Records outside CI
 ------------------
@@ -287,6 +296,5 @@ What was not run
 
 - No transistor run of distortion, of the frequency response below 10 Hz, or of the settled
   offset seconds after ready: these are the model's alone.
-- The model bench's fault was checked at two corners, not four.
 - ISAT comes from the nominal stack at each corner; the stacks' own mismatch enters only
   through the imbalance.

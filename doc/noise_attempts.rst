@@ -96,7 +96,9 @@ Cg, the switched part of the summing-node capacitance, rose by 1.2 to 1.5 fF fro
 with its 5 fF estimates on gp and gn, as the extracted 6.4 and 5.8 fF of wiring on those nets
 predicts, and the totals by 0.03 to 0.04 uVrms. At fast_1p32V_70C the bench has no figure
 (``doc/failures/noise_extracted_operating_point.rst``); the schematic's 7.45 uVrms there was the
-worst corner, and the row stays unmet in any case.
+worst corner, and the row stays unmet in any case. The ``.ci/run`` of commit 083e6e4, whose noise
+deck is the same, printed the same totals (6.80, 6.42 and 7.26 uVrms) and again no figure at
+fast_1p32V_70C.
 
 Attempt 3: larger pair and larger Cin
 -------------------------------------

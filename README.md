@@ -89,25 +89,24 @@ the design review table in `doc/design_review.rst`.
 
 The first stage `chopota` is drawn (`doc/layout.rst`), and every bench of the channel simulates
 its extracted netlist with the other blocks from their schematics; "extracted core" below means
-that view. The figures come from one `.ci/run` on a fresh clone of commit d670aa1 on
+that view. The figures come from one `.ci/run` on a fresh clone of commit 083e6e4 on
 2026-12-25 with an empty HOME, that is `signoff run -j 4` of `signoff/chopota.toml` (kind
 analog, the drawn core) and of `signoff/sibchopamp.toml` with the limits locked for sibchopamp.
 Their last lines were SIGNOFF PASS for chopota and SIGNOFF OPEN for sibchopamp: every item that
 failed is on the list in `signoff/pending`, and all four planted faults were caught. The run
-used 200.6 CPU minutes (11981 s user, 57 s system) and took 60.0 minutes on 8 cores with four
-runs at a time, 0.6 CPU minutes over the project's budget of 200, which stands open in
-`signoff/pending` (cpu_budget). The runs' own times, from each run folder's files, were: function
-63.5 minutes for four corners (16.5 the longest single run), cmrr 27.5 for ten samples, ripple
-16.7 for thirty, settle 15.1 for three, model 10.6, noise 10.3, powerup 9.0, restart 8.3, gain
-8.2, passband 8.1, loops 4.4, 5.0 for the rest, and the three faults of the channel 675 s of
-wall time (the model fault reruns the model bench at four corners). The `.ci/run` of fd868b8
-just before, with eight runs at a time, used 205.8 CPU minutes; the noise search now stops at
-its first level without an operating point, and four runs at a time were tried because the
-function deck at slow_1p08V_0C took 12.8 CPU minutes alone and 16.5 to 17.5 with others beside
-it. The runs that judged the drawn core were the `.ci/run` of 21c4c30 (176.9 CPU minutes, on a
-machine loaded by other simulations) and of 598fe7d (143.3 CPU minutes, before the model, the
-logic and the flow). The figures of the drawn core and of the channel's rows were the same in
-those runs where their decks were the same.
+used 164.3 CPU minutes (9808 s user, 48 s system) and took 47.6 minutes on 8 cores with four
+runs at a time, within the project's budget of 200. The runs' own times, each the span of its
+run folder's files, were: function 47.8 minutes for four corners (12.8 the longest single run),
+cmrr 25.1 for ten samples, ripple 14.2 for thirty, settle 12.6 for three, model 8.7, noise 8.3,
+powerup 7.7, gain 7.4, passband 6.9, restart 6.9, loops 4.5, 4.7 for the rest, and the three
+faults of the channel 435 s of wall time (the model fault reruns the model bench at four
+corners). The `.ci/run` of d670aa1 before it used 200.6 CPU minutes, over the budget; the
+function deck now loosens to reltol 2e-3 after ready and the model bench's gain transient runs
+at reltol 4e-3 (`doc/failures/cpu_budget.rst`). Between the two runs no figure moved by more
+than 0.002 dB or 0.01 mV, other than model_gain (0.0018 to 0.0067 dB before). Earlier runs that
+judged the drawn core were the `.ci/run` of 21c4c30 (176.9 CPU minutes, on a machine loaded by
+other simulations) and of 598fe7d (143.3 CPU minutes, before the model, the logic and the
+flow).
 
 The drawn core (`signoff/chopota.toml`, extracted, all four corners):
 
@@ -150,7 +149,7 @@ The channel (`signoff/sibchopamp.toml`):
 | powerup_release | 0.5 to 0.95 V | 0.667 to 0.915 V | slow_1p08V_0C | schematic | met |
 | tail_margin | at least 50 mV | 52.1 to 105.0 mV | slow_1p08V_0C | extracted core | met |
 | settled_channel, 3 samples | at most 100 mV | 1.34 to 5.15 mV | typ_1p20V_27C sample 3 | extracted core | met |
-| model_gain | at most 0.3 dB | 0.0018 to 0.0067 dB | slow_1p08V_0C | model against extracted core | met |
+| model_gain | at most 0.3 dB | 0.0006 to 0.0044 dB | slow_1p08V_0C | model against extracted core | met |
 | logic_bench, logic_reset | 0 | 0, 0 | typical only | RTL, model and synthesised netlist | met |
 | flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 9997.7 ns, 0.099 ns | slow and fast Liberty | routed sequencer | met |
 
@@ -271,18 +270,18 @@ The plan is *sibchopamp architecture*; the figures below are from the runs named
   so the row holds.
 - vcm is 0.411 V at slow_1p08V_0C and 0.656 V at fast_1p32V_70C, against about 0.38 V and
   about 0.8 V in the plan (section Common mode and headroom).
-- The function deck runs with its tolerances loosened after ready (reltol 1e-3 from 380 us),
+- The function deck runs with its tolerances loosened after ready (reltol 2e-3 from 380 us),
   where the plan expected that to stop a deck of the whole macro (section Verification).
 - The whole sign-off run with the extracted core, the model, the logic, the flow and four faults
-  used 200.6 CPU minutes in the `.ci/run` of d670aa1, against the plan's estimate of about 170
-  (section Verification). The function deck took 63.5 CPU minutes for four corners against
-  about 58, the cmrr bench 27.5 against 24, and the model bench with its fault about 21.6
-  against 8 to 10. The machine's speed drifts with its host's load by about 20%
-  (`doc/failures/solver_stops.rst`): the first run with the extracted core, before the model,
-  used 143.3.
-- The model bench costs about 2.5 CPU minutes a corner against the plan's 2, nearly all of it the
-  transistors' gain transient, and its fault reruns it at every corner. The logic and flow
-  benches took under 2 CPU minutes together against the plan's 6.
+  used 164.3 CPU minutes in the `.ci/run` of 083e6e4, against the plan's estimate of about 170
+  (section Verification); the run of d670aa1 before it, with tighter tolerances in the function
+  deck and the model bench, used 200.6 (`doc/failures/cpu_budget.rst`). The function deck took
+  47.8 CPU minutes for four corners against about 58, and the cmrr bench 25.1 against 24. The
+  machine's speed drifts with its host's load by about 20% (`doc/failures/solver_stops.rst`).
+- The model bench costs 2.0 to 2.3 minutes a corner (span of its run folder) against the plan's
+  2, most of it the transistors' gain transient (89 to 101 CPU seconds), and its fault reruns it
+  at every corner. The logic and flow benches took under 2 CPU minutes together against the
+  plan's 6.
 - The plan leaves the settled offset from the chopper's imbalance to the model (section The
   summing node); the drawn core shows a chopped imbalance of 1.3 to 2.1 pA at the summing
   nodes without mismatch, and up to 7.9 pA in mismatch, near or over the pseudo-resistors'

@@ -49,7 +49,7 @@ other blocks are schematics.
 
 ## Performance
 
-The figures come from one `.ci/run` on a fresh clone of commit d670aa1 on 2026-12-25. "Extracted core" is the channel
+The figures come from one `.ci/run` on a fresh clone of commit 083e6e4 on 2026-12-25. "Extracted core" is the channel
 with the drawn core's extracted netlist and its other blocks from their schematics; the sign-off
 tool prints these rows as met on the schematic, since the other blocks have no layout. Every
 limit is the specification's or a row of the project's own, unchanged.
@@ -74,7 +74,7 @@ limit is the specification's or a row of the project's own, unchanged.
 | vcm buffer phase margin | at least 45 deg | 67.9 deg | slow_1p08V_0C | extracted core | met |
 | pseudo-resistor servo phase margin | at least 45 deg | 74.0 deg | fast_1p32V_70C | extracted core | met |
 | bias start from zero | at most 100 us | 0.72 us | slow_1p08V_70C | schematic | met |
-| model's 1 kHz gain against the transistors' (model_gain) | at most 0.3 dB | 0.0067 dB (model 39.886, transistors 39.892 dB) | slow_1p08V_0C | model and extracted core | met |
+| model's 1 kHz gain against the transistors' (model_gain) | at most 0.3 dB | 0.0044 dB (model 39.886, transistors 39.890 dB) | slow_1p08V_0C | model and extracted core | met |
 | sequencer bench failures (logic_bench) | 0 | 0 | typical | RTL and model | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | typical | RTL and netlist | met |
 | router violations (flow_routed) | 0 | 0 | | routed sequencer | met |
