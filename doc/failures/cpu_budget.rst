@@ -46,6 +46,7 @@ The ``.ci/run`` of 083e6e4 on a fresh clone (2026-12-25, four runs at a time) th
 minutes (9808 s user, 48 s system) and took 47.6 minutes. Each run's span from its folder's
 files: function 11.3 to 12.8 minutes a corner (47.8 for four), model 2.0 to 2.3 a corner (8.7),
 and the three faults of the channel 435 s of wall time against 675 s. The other benches'
-decks were unchanged, and their spans were 8 to 17% shorter than in the run of d670aa1 (cmrr
-25.1 against 27.5 minutes, ripple 14.2 against 16.7): the host was quicker in this run, within
-the drift of about 20% noted in *Transient solver stops on the chopped benches*.
+decks were unchanged, and their spans were 9 to 19% shorter than in the run of d670aa1 (cmrr
+25.1 against 27.5 minutes, ripple 14.2 against 16.7, noise 8.3 against 10.3), loops 2% longer:
+the host was quicker in this run, within the drift of about 20% noted in *Transient solver
+stops on the chopped benches*, so part of the 36 minutes saved is the host's.
