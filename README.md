@@ -108,6 +108,13 @@ judged the drawn core were the `.ci/run` of 21c4c30 (176.9 CPU minutes, on a mac
 other simulations) and of 598fe7d (143.3 CPU minutes, before the model, the logic and the
 flow).
 
+Commits named in this README and in `doc/`: the drawn core, the model, the logic and the flow
+were first built in a history whose commits were not kept (d670aa1, 21c4c30, 598fe7d, fd868b8,
+9cc209b, 0266fc7, 6fb7145, 5aa8b2a, 16b5378, 6fd3559 and 4e18e5b are of that history). Its
+work was recovered as a tree of uncommitted changes and committed again as cb9c2ed, e586141 and
+f325f94; the runs named by the older hashes were made on trees of that history, and the
+`.ci/run` above, of 083e6e4, is of this one.
+
 The drawn core (`signoff/chopota.toml`, extracted, all four corners):
 
 | row | limit | figure | worst corner | status |
