@@ -18,6 +18,12 @@ Cause: the two longest items carried tolerances tighter than their figures need.
   2e-3 (917 against 782 s for the run). gain_db moved from 39.8965 to 39.8955 dB and settle_mv
   from 0.9077 to 0.9085 mV. A maximum step of 400 ns instead of 200 ns saved another 13 s after
   ready and moved gain_db by 0.012 dB, so it was not adopted.
+  The records themselves, read afterwards: the ``signoff sim`` run at reltol 1e-3 against the
+  ``.ci/run`` of 083e6e4 at 2e-3, both at slow_1p08V_0C, differ by at most 3.3 uV in the
+  differential output averaged over each chop period from 380 us to 2.03 ms (where the tone
+  spans -9.3 to +0.4 mV), by at most 0.8 nA in the supply current averaged the same way (19.56
+  uA), and not in the output's peak-to-peak after 1.9 ms (3.63 mV in both); the looser run
+  kept 26032 points after 380 us against 32043.
 - The model bench spends about three quarters of its time in the transistors' gain transient,
   and its fault runs the whole bench again at every corner. That transient ran at the gain
   bench's reltol 2e-3, where the row it serves is judged against 0.3 dB. At slow_1p08V_0C,
