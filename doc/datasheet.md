@@ -107,8 +107,8 @@ When enable rises, bias_en follows on the 2nd rising chop edge and starts the bi
 Cf shorted and both summing nodes at vcmb until the 14th edge, so the electrode's drift while
 asleep is removed, and ready rises on the 18th edge (345 us after enable at every corner). A
 channel wired with enable high from power-up is held in reset by a supply detector until the
-supply passes 0.67 to 0.91 V on a 10 us ramp, and lower on a slower ramp, and ready still comes
-on the 18th edge.
+supply passes 0.67 to 0.91 V on a 10 us ramp (powerup bench, schematic), and lower on a slower
+ramp, and ready still comes on the 18th edge.
 
 ![wake-up](plot_wakeup.png)
 
